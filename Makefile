@@ -1,0 +1,61 @@
+CONFIG   := signoff/tustempsar.toml
+SIGNOFF  := signoff
+PYTHON   := python3
+SEEDS    ?= 20
+T1       ?= 0
+T2       ?= 60
+CODE     ?= 0x80
+CORNERS  := tt slow fast
+export TMPDIR ?= /tmp
+
+LOGIC_NETLIST := build/sar_logic.spice
+
+.PHONY: all logic typ corners mc trim testmode core noise test check-args clean
+
+all: logic
+
+# LOGIC
+build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
+	@mkdir -p build
+	yosys -q -l build/synth.log -c flow/synth.tcl
+
+$(LOGIC_NETLIST): build/sar_logic.json flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< $@
+
+logic: $(LOGIC_NETLIST)
+
+# USER TARGETS
+typ: logic
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/typ
+	@$(PYTHON) benches/measure.py table build/typ
+
+corners: logic
+	$(SIGNOFF) sim $(CONFIG) convert testmode trim supply startup loop --corner tt,slow,fast --samples 0 --out build/corners
+
+mc: logic
+	@$(PYTHON) -c 'import sys; n = "$(SEEDS)"; sys.exit(0 if n.isdigit() and int(n) > 0 else "make mc: SEEDS must be a whole number of at least 1, not \"" + n + "\"")'
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,slow,fast --samples $(SEEDS) --out build/mc
+
+trim: logic
+	@$(PYTHON) benches/measure.py check-trim "$(T1)" "$(T2)"
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_first=$(T1) --at trim_second=$(T2) --out build/trim
+
+testmode: logic
+	@$(PYTHON) benches/measure.py check-code "$(CODE)"
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") --out build/testmode
+
+core:
+	@echo "make core: the bipolar core's layout (layout/bipolar_core.py) is not built yet; see signoff/pending" >&2
+	@exit 2
+
+noise:
+	@echo "make noise: the noise bench and the SystemVerilog model are not built yet; see signoff/pending" >&2
+	@exit 2
+
+# CHECKS
+test: logic
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

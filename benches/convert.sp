@@ -1,0 +1,81 @@
+tustempsar whole converter: forced end codes, then one conversion, at -20, 27 and 80 C
+.include cells/tustempsar.spice
+.options method=gear reltol=1e-4
+
+* SUPPLIES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vlogic}
+vvss vss 0 0
+
+* CLOCK AND CONTROLS
+* clk idles high, so the comparator sits in reset through the operating point.
+* Rising edges at 0.3 us + k*200 ns: edge 1 at 0.3 us, edge 16 at 3.3 us.
+vclk clk_source 0 PULSE({vlogic} 0 0.2u 1n 1n 99n 200n)
+rclk clk_source clk 1k
+vrst rst_source 0 PWL(0 0 0.1u 0 0.101u {vlogic})
+rrst rst_source rst_n 1k
+vmode mode_source 0 PWL(0 {vlogic} 1.15u {vlogic} 1.151u 0)
+rmode mode_source test_mode 1k
+vcode code_source 0 PWL(0 0 0.75u 0 0.751u {vlogic})
+rcode7 code_source test_code_7 1k
+rcode6 code_source test_code_6 1k
+rcode5 code_source test_code_5 1k
+rcode4 code_source test_code_4 1k
+rcode3 code_source test_code_3 1k
+rcode2 code_source test_code_2 1k
+rcode1 code_source test_code_1 1k
+rcode0 code_source test_code_0 1k
+
+* OUTPUT LOADS
+cload7 code_7 0 5f
+cload6 code_6 0 5f
+cload5 code_5 0 5f
+cload4 code_4 0 5f
+cload3 code_3 0 5f
+cload2 code_2 0 5f
+cload1 code_1 0 5f
+cload0 code_0 0 5f
+cloadv valid 0 5f
+cloadd decision 0 5f
+
+.probe i(xcomparator:4) i(xcomparator:5)
+
+.control
+set num_threads=1
+save vavdd#branch xcomparator:a#branch xcomparator:b#branch code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid
+
+* Edge 2 loads 0x00 and edge 4 loads 0xFF; each is read at the end of the reset phase of its second cycle.
+* Edge 7 restarts in normal mode and edge 16 writes the code.
+foreach temperature -20 27 80
+  option temp=$temperature
+  tran 0.2n 3.51u
+
+  meas tran ia_low find xcomparator:a#branch at=0.795u
+  meas tran ib_low find xcomparator:b#branch at=0.795u
+  meas tran ia_high find xcomparator:a#branch at=1.195u
+  meas tran ib_high find xcomparator:b#branch at=1.195u
+  meas tran supply avg vavdd#branch from=1.5u to=3.5u
+
+  let code = 0
+  let weight = 128
+  foreach bit 7 6 5 4 3 2 1 0
+    meas tran level find v(code_$bit) at=3.36u
+    if level > {vlogic}/2
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  meas tran strobe find v(valid) at=3.36u
+
+  echo "convert $temperature i_a_low $&ia_low"
+  echo "convert $temperature i_b_low $&ib_low"
+  echo "convert $temperature i_a_high $&ia_high"
+  echo "convert $temperature i_b_high $&ib_high"
+  echo "convert $temperature supply_a $&supply"
+  echo "convert $temperature code $&code"
+  echo "convert $temperature valid_v $&strobe"
+  echo "convert $temperature vdd {vdd}"
+  destroy all
+end
+.endc
+.end

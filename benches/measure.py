@@ -1,0 +1,255 @@
+"""Figures of the tustempsar benches, computed from the raw lines that each deck echoes.
+
+A deck echoes lines of the form `BENCH KEY NAME VALUE`; this script reads them from run.log in
+$SIGNOFF_DIR (or a file given on the command line) and prints the bench's figures as `name = value`.
+"""
+
+import glob
+import math
+import os
+import sys
+
+TEMPERATURES = {"cold": -20.0, "room": 27.0, "hot": 80.0}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW LINES
+
+def read_raw(lines, bench):
+    """Collect `bench key name value` lines into {key: {name: value}}; anything garbled fails."""
+    table = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != bench:
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"garbled line: {line.strip()!r}")
+        _, key, name, text = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"not a number in line: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"not a finite number in line: {line.strip()!r}")
+        table.setdefault(key, {})[name] = value
+    return table
+
+
+def need(table, key, name):
+    try:
+        return table[key][name]
+    except KeyError:
+        raise MeasureError(f"missing value {name} at {key}") from None
+
+
+# TRANSFER FUNCTION
+
+def full_scale(i_b_low, i_b_high):
+    """I_FS from the DAC end codes: code 0xFF turns on 255 of the 256 LSB weights."""
+    span = i_b_high - i_b_low
+    if span <= 0:
+        raise MeasureError(f"I_B(0xFF) {i_b_high:.4g} is not above I_B(0x00) {i_b_low:.4g}")
+    return span * 256.0 / 255.0
+
+
+def ideal_code(i_a, i_b_low, i_b_high):
+    """256*(I_PTAT - I_OFF)/I_FS, with I_OFF = I_B(0x00) and the currents as seen at the comparator."""
+    return 256.0 * (i_a - i_b_low) / full_scale(i_b_low, i_b_high)
+
+
+def port_current(value):
+    """The comparator sources its input currents, so .probe reads them negative."""
+    if value >= 0:
+        raise MeasureError(f"comparator input current {value:.4g} A does not flow into the mirrors")
+    return -value
+
+
+# CONVERT
+
+def convert_figures(table):
+    keys = {"cold": "-20", "room": "27", "hot": "80"}
+    figures = {}
+    errors = {}
+    for label, key in keys.items():
+        i_a = (port_current(need(table, key, "i_a_low")) + port_current(need(table, key, "i_a_high"))) / 2
+        i_b_low = port_current(need(table, key, "i_b_low"))
+        i_b_high = port_current(need(table, key, "i_b_high"))
+        code = need(table, key, "code")
+        if need(table, key, "valid_v") <= 0.0:
+            raise MeasureError(f"valid was low when the code was read at {key} C")
+        ideal = ideal_code(i_a, i_b_low, i_b_high)
+        figures[f"code_{label}"] = code
+        figures[f"ideal_{label}"] = ideal
+        figures[f"error_{label}_lsb"] = code - ideal
+        errors[label] = abs(code - ideal)
+    figures["code_error_lsb"] = max(errors.values())
+    figures["code_span"] = figures["code_hot"] - figures["code_cold"]
+    vdd = need(table, "27", "vdd")
+    figures["analog_power_uw"] = -need(table, "27", "supply_a") * vdd * 1e6
+    return figures
+
+
+# TESTMODE
+
+def testmode_figures(table):
+    if "forced" in table:
+        threshold = need(table, "forced", "vlogic") / 2
+        return {"forced_code": need(table, "forced", "code"),
+                "decision": 1 if need(table, "forced", "decision") > threshold else 0}
+    key = "run"
+    i_a = port_current(need(table, key, "i_a"))
+    i_b_low = port_current(need(table, key, "i_b_low"))
+    i_b_high = port_current(need(table, key, "i_b_high"))
+    ideal = ideal_code(i_a, i_b_low, i_b_high)
+    below = math.floor(ideal) - 2
+    above = math.floor(ideal) + 2
+    if need(table, key, "code_below") != below or need(table, key, "code_above") != above:
+        raise MeasureError(f"deck forced codes {need(table, key, 'code_below'):.0f} and "
+                           f"{need(table, key, 'code_above'):.0f}, but the ideal code {ideal:.3f} asks for {below} and {above}")
+    threshold = need(table, key, "vlogic") / 2
+    decision_below = 1 if need(table, key, "decision_below") > threshold else 0
+    decision_above = 1 if need(table, key, "decision_above") > threshold else 0
+    return {"ideal_code": ideal, "decision_below": decision_below, "decision_above": decision_above,
+            "decision_step": decision_below - decision_above}
+
+
+# TRIM
+
+def sar_code(i_a, i_b_zero, weights, lsb):
+    """Code of an ideal comparator with the +0.5 LSB threshold, walking the measured bit weights."""
+    code = 0
+    for bit in range(7, -1, -1):
+        trial = code | (1 << bit)
+        i_b = i_b_zero + sum(weights[b] for b in range(8) if trial & (1 << b))
+        if i_a + 0.5 * lsb > i_b:
+            code = trial
+    return code
+
+
+def trim_errors(points, first, second):
+    """Residual error in C after a two-point trim at temperatures first and second.
+
+    points maps temperature to (code, ideal): the converter's code and the unquantised ideal code. The
+    rounding of an ideal quantiser is taken out, so what remains is the error of the transfer, clipping and
+    bit weights included.
+    """
+    if first == second:
+        raise MeasureError("the two trim temperatures must differ")
+    for temperature in (first, second):
+        if temperature not in points:
+            raise MeasureError(f"no code at the trim temperature {temperature:g} C")
+    clean = {t: code - (round(ideal) - ideal) for t, (code, ideal) in points.items()}
+    slope = (clean[second] - clean[first]) / (second - first)
+    if slope <= 0:
+        raise MeasureError("the code does not rise with temperature between the trim points")
+    return {t: first + (value - clean[first]) / slope - t for t, value in clean.items()}
+
+
+def trim_figures(table, first=0.0, second=60.0):
+    points = {}
+    for key, row in table.items():
+        temperature = float(key)
+        i_a = port_current(need(table, key, "i_a"))
+        i_b_zero = port_current(need(table, key, "i_b_0"))
+        i_b_full = port_current(need(table, key, "i_b_255"))
+        weights = [port_current(need(table, key, f"i_b_bit{bit}")) - i_b_zero for bit in range(8)]
+        lsb = full_scale(i_b_zero, i_b_full) / 256.0
+        code = sar_code(i_a, i_b_zero, weights, lsb)
+        points[temperature] = (code, ideal_code(i_a, i_b_zero, i_b_full))
+    if len(points) < 3:
+        raise MeasureError(f"only {len(points)} temperatures in the trim sweep")
+    errors = trim_errors(points, first, second)
+    codes = [code for code, _ in points.values()]
+    return {"error_c": max(abs(e) for e in errors.values()),
+            "code_min": min(codes), "code_max": max(codes)}
+
+
+# ARGUMENTS OF THE MAKE TARGETS
+
+def parse_code(text):
+    """A forced code as a tester gives it: decimal or 0x hexadecimal, 0 to 255."""
+    try:
+        code = int(text, 0)
+    except ValueError:
+        raise MeasureError(f"CODE={text} is not a number (give 0 to 255, or 0x00 to 0xFF)") from None
+    if not 0 <= code <= 255:
+        raise MeasureError(f"CODE={text} is outside the 8-bit range 0x00 to 0xFF")
+    return code
+
+
+def parse_trim_points(first_text, second_text):
+    """Two trim temperatures on the trim sweep's 5 C grid from -20 to 80 C."""
+    points = []
+    for name, text in (("T1", first_text), ("T2", second_text)):
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{name}={text} is not a temperature in C") from None
+        if not -20 <= value <= 80 or value % 5 != 0:
+            raise MeasureError(f"{name}={text} is not on the trim sweep (-20 to 80 C in 5 C steps)")
+        points.append(value)
+    if points[0] == points[1]:
+        raise MeasureError(f"T1 and T2 are both {first_text} C; a two-point trim needs two temperatures")
+    return points
+
+
+def print_table(folder):
+    """The codes of a convert run beside their ideal codes."""
+    logs = sorted(glob.glob(os.path.join(folder, "**", "convert", "**", "run.log"), recursive=True))
+    if not logs:
+        raise MeasureError(f"no convert run.log under {folder}")
+    with open(logs[0]) as log:
+        figures = convert_figures(read_raw(log, "convert"))
+    print(f"{'temperature':>12} {'code':>6} {'ideal':>8} {'error (LSB)':>12}")
+    for label, temperature in TEMPERATURES.items():
+        print(f"{temperature:>10.0f} C {figures['code_' + label]:>6.0f} {figures['ideal_' + label]:>8.2f}"
+              f" {figures['error_' + label + '_lsb']:>12.2f}")
+
+
+# COMMAND LINE
+
+BENCHES = {"convert": convert_figures, "testmode": testmode_figures, "trim": trim_figures}
+USAGE = ("usage: measure.py convert|testmode|trim [LOG]\n"
+         "       measure.py table FOLDER | check-code CODE | check-trim T1 T2")
+
+
+def run(argv):
+    if len(argv) >= 2 and argv[1] == "table" and len(argv) == 3:
+        print_table(argv[2])
+        return
+    if len(argv) == 3 and argv[1] == "check-code":
+        print(parse_code(argv[2]))
+        return
+    if len(argv) == 4 and argv[1] == "check-trim":
+        parse_trim_points(argv[2], argv[3])
+        return
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        raise MeasureError(USAGE)
+    bench = argv[1]
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    with open(path) as log:
+        lines = log.readlines()
+    table = read_raw(lines, bench)
+    if not table:
+        raise MeasureError(f"no {bench} lines in {path}")
+    if bench == "trim":
+        points = read_raw(lines, "trimpoints").get("grid", {})
+        figures = trim_figures(table, points.get("first", 0.0), points.get("second", 60.0))
+    else:
+        figures = BENCHES[bench](table)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    try:
+        run(argv)
+    except (OSError, MeasureError) as error:
+        sys.exit(f"measure.py: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

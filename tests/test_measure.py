@@ -1,0 +1,202 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+LSB = 3.32e-9
+
+
+# IDEAL CODE
+
+def test_ideal_code_uses_256_over_255_of_the_end_codes():
+    # a DAC of exactly 256 LSB full scale: code 0xFF sits 255 LSB above code 0x00
+    offset = 1.594e-6
+    i_b_high = offset + 255 * LSB
+    assert measure.full_scale(offset, i_b_high) == pytest.approx(256 * LSB)
+    # an input 230.0 LSB above the offset is code 230.0, not 230.9 as the 255/256 slip gives
+    assert measure.ideal_code(offset + 230.0 * LSB, offset, i_b_high) == pytest.approx(230.0, abs=1e-9)
+    assert measure.ideal_code(offset + 28.0 * LSB, offset, i_b_high) == pytest.approx(28.0, abs=1e-9)
+
+
+def test_ideal_code_scales_with_the_offset_and_full_scale():
+    assert measure.ideal_code(2.0e-6, 1.0e-6, 1.0e-6 + 255 * 4e-9) == pytest.approx(250.0)
+    assert measure.ideal_code(1.0e-6, 1.0e-6, 3.0e-6) == pytest.approx(0.0)
+
+
+def test_full_scale_refuses_a_dac_that_does_not_rise():
+    with pytest.raises(measure.MeasureError):
+        measure.full_scale(2.0e-6, 1.0e-6)
+
+
+# CONVERT
+
+def convert_lines(codes, errors=(0.0, 0.0, 0.0), supply=-25e-6):
+    lines = []
+    offset = 1.594e-6
+    for (key, code), error in zip(codes.items(), errors):
+        i_a = offset + (code - error) * LSB
+        for name, value in (("i_a_low", -i_a), ("i_a_high", -i_a), ("i_b_low", -offset),
+                            ("i_b_high", -(offset + 255 * LSB)), ("code", code), ("valid_v", 1.2),
+                            ("supply_a", supply), ("vdd", 3.3)):
+            lines.append(f"convert {key} {name} {value!r}")
+    return lines
+
+
+def test_convert_figures_known_codes():
+    lines = convert_lines({"-20": 28, "27": 122, "80": 228}, errors=(0.3, -0.4, 0.1))
+    figures = measure.convert_figures(measure.read_raw(lines, "convert"))
+    assert figures["code_cold"] == 28
+    assert figures["code_span"] == 200
+    assert figures["ideal_room"] == pytest.approx(122.4)
+    assert figures["code_error_lsb"] == pytest.approx(0.4)
+    assert figures["analog_power_uw"] == pytest.approx(82.5)
+
+
+@pytest.mark.parametrize("errors", [(1.5, 0.2, -0.1), (0.2, -0.1, -1.5), (-0.1, 1.5, 0.2)])
+def test_convert_worst_error_in_any_position(errors):
+    lines = convert_lines({"-20": 28, "27": 122, "80": 228}, errors=errors)
+    figures = measure.convert_figures(measure.read_raw(lines, "convert"))
+    assert figures["code_error_lsb"] == pytest.approx(1.5)
+
+
+def test_convert_missing_temperature_fails():
+    lines = convert_lines({"-20": 28, "27": 122})
+    with pytest.raises(measure.MeasureError):
+        measure.convert_figures(measure.read_raw(lines, "convert"))
+
+
+def test_convert_current_of_the_wrong_sign_fails():
+    lines = [line.replace("i_a_low -", "i_a_low ") for line in convert_lines({"-20": 28, "27": 122, "80": 228})]
+    with pytest.raises(measure.MeasureError):
+        measure.convert_figures(measure.read_raw(lines, "convert"))
+
+
+@pytest.mark.parametrize("line", ["convert 27 code", "convert 27 code twelve", "convert 27 code nan"])
+def test_garbled_line_fails(line):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw([line], "convert")
+
+
+def test_convert_code_read_without_valid_fails():
+    lines = [line.replace("valid_v 1.2", "valid_v 0.0") for line in convert_lines({"-20": 28, "27": 122, "80": 228})]
+    with pytest.raises(measure.MeasureError):
+        measure.convert_figures(measure.read_raw(lines, "convert"))
+
+
+# TESTMODE
+
+def forced_code_lines(ideal, below, above, decisions=(1.2, 0.0)):
+    offset = 1.594e-6
+    return [f"testmode run i_a {-(offset + ideal * LSB)!r}", f"testmode run i_b_low {-offset!r}",
+            f"testmode run i_b_high {-(offset + 255 * LSB)!r}", f"testmode run code_below {below}",
+            f"testmode run code_above {above}", "testmode run vlogic 1.2",
+            f"testmode run decision_below {decisions[0]}", f"testmode run decision_above {decisions[1]}"]
+
+
+def test_testmode_step_of_a_working_comparator():
+    figures = measure.testmode_figures(measure.read_raw(forced_code_lines(122.4, 120, 124), "testmode"))
+    assert figures["decision_step"] == 1
+
+
+def test_testmode_swapped_decisions_give_a_negative_step():
+    lines = forced_code_lines(122.4, 120, 124, decisions=(0.0, 1.2))
+    assert measure.testmode_figures(measure.read_raw(lines, "testmode"))["decision_step"] == -1
+
+
+def test_testmode_codes_that_miss_the_ideal_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.testmode_figures(measure.read_raw(forced_code_lines(122.4, 121, 125), "testmode"))
+
+
+# TRIM
+
+def trim_table(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
+    """Codes rise slope codes per C from offset_code at 0 C; the MSB weight may be off."""
+    lines = []
+    i_b_zero = 1.594e-6
+    for temperature in range(-20, 85, 5):
+        ideal = offset_code + slope * temperature + curvature * (temperature - 30) ** 2
+        lines.append(f"trim {temperature} i_a {-(i_b_zero + ideal * LSB)!r}")
+        lines.append(f"trim {temperature} i_b_0 {-i_b_zero!r}")
+        for bit in range(8):
+            weight = msb_weight if bit == 7 else float(1 << bit)
+            lines.append(f"trim {temperature} i_b_bit{bit} {-(i_b_zero + weight * LSB)!r}")
+        total = msb_weight + 127.0
+        lines.append(f"trim {temperature} i_b_255 {-(i_b_zero + total * LSB)!r}")
+    return measure.read_raw(lines, "trim")
+
+
+def test_sar_code_rounds_with_ideal_weights():
+    weights = [(1 << bit) * LSB for bit in range(8)]
+    for value in (0.2, 27.6, 127.7, 128.2, 254.4):
+        assert measure.sar_code(value * LSB, 0.0, weights, LSB) == math.floor(value + 0.5)
+
+
+def test_sar_code_clips_at_both_ends():
+    weights = [(1 << bit) * LSB for bit in range(8)]
+    assert measure.sar_code(-5 * LSB, 0.0, weights, LSB) == 0
+    assert measure.sar_code(300 * LSB, 0.0, weights, LSB) == 255
+
+
+def test_trim_of_a_linear_converter_leaves_nothing():
+    assert measure.trim_figures(trim_table())["error_c"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_sees_a_light_msb():
+    # 3 % light MSB: codes 125 to 127 go missing near 30 C
+    assert measure.trim_figures(trim_table(msb_weight=124.2))["error_c"] > 0.5
+
+
+def test_trim_sees_clipping():
+    # the cold end falls below code 0
+    assert measure.trim_figures(trim_table(offset_code=30.0))["error_c"] > 4.0
+
+
+def test_trim_residual_of_a_curved_converter_in_degrees():
+    # 0.001 code/C^2 bow about 30 C, trimmed at 0 and 60 C: worst residual at -20 C
+    error = measure.trim_figures(trim_table(curvature=0.001))["error_c"]
+    assert error == pytest.approx(0.001 * (20 * 80) / 2.0, rel=0.05)
+
+
+def test_trim_points_must_differ():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(trim_table(), 30.0, 30.0)
+
+
+# MAKE ARGUMENTS
+
+@pytest.mark.parametrize("text,code", [("0x80", 128), ("0", 0), ("255", 255), ("0xff", 255)])
+def test_codes_accepted(text, code):
+    assert measure.parse_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["0x1FF", "-1", "256", "eighty"])
+def test_codes_refused(text):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_code(text)
+
+
+@pytest.mark.parametrize("first,second", [("0", "0"), ("0", "62"), ("-25", "60"), ("zero", "60")])
+def test_trim_points_refused(first, second):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_trim_points(first, second)
+
+
+def test_command_line_fails_on_an_empty_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("no figures here\n")
+    result = subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
+                             "convert", str(log)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no convert lines" in result.stderr
+
+
+def test_command_line_fails_on_a_missing_log(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
+                             "trim", str(tmp_path / "absent.log")], capture_output=True, text=True)
+    assert result.returncode != 0
