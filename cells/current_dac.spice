@@ -1,15 +1,14 @@
 .subckt current_dac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 out
 
-* MSB REFERENCE DIODE
-XMres casc vss gate_msb avdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; triode, drops the reference current to bias the cascodes
-XMref_src1 ref_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L=8u for matching
-XMref_src2 ref_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_src3 ref_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_src4 ref_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas1 gate_msb casc ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas2 gate_msb casc ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas3 gate_msb casc ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas4 gate_msb casc ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MSB REFERENCE DIODE, CASCODE STACKED ON THE SOURCE DIODE
+XMref_src1 gate_msb gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L=8u for matching
+XMref_src2 gate_msb gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_src3 gate_msb gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_src4 gate_msb gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas1 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same density as the cells, so every source device sees the reference's drain voltage
+XMref_cas2 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas3 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas4 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MSB CELLS, 16 LSB EACH
 XMbit7_src1 bit7_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -20,14 +19,14 @@ XMbit7_src5 bit7_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p
 XMbit7_src6 bit7_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit7_src7 bit7_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit7_src8 bit7_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas1 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas2 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas3 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas4 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas5 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas6 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas7 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit7_cas8 bit7_com casc bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas1 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas2 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas3 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas4 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas5 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas6 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas7 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit7_cas8 bit7_com dacref bit7_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit7_out out db7 bit7_com avdd sg13_hv_pmos w=4u l=0.5u ng=8 as=0.68p ad=0.68p ps=4.34u pd=4.34u
 XMbit7_dump dump d7 bit7_com avdd sg13_hv_pmos w=4u l=0.5u ng=8 as=0.68p ad=0.68p ps=4.34u pd=4.34u
 
@@ -35,22 +34,22 @@ XMbit6_src1 bit6_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p
 XMbit6_src2 bit6_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit6_src3 bit6_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit6_src4 bit6_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit6_cas1 bit6_com casc bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit6_cas2 bit6_com casc bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit6_cas3 bit6_com casc bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit6_cas4 bit6_com casc bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit6_cas1 bit6_com dacref bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit6_cas2 bit6_com dacref bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit6_cas3 bit6_com dacref bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit6_cas4 bit6_com dacref bit6_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit6_out out db6 bit6_com avdd sg13_hv_pmos w=2u l=0.5u ng=4 as=0.34p ad=0.34p ps=2.34u pd=2.34u
 XMbit6_dump dump d6 bit6_com avdd sg13_hv_pmos w=2u l=0.5u ng=4 as=0.34p ad=0.34p ps=2.34u pd=2.34u
 
 XMbit5_src1 bit5_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit5_src2 bit5_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit5_cas1 bit5_com casc bit5_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit5_cas2 bit5_com casc bit5_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit5_cas1 bit5_com dacref bit5_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit5_cas2 bit5_com dacref bit5_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit5_out out db5 bit5_com avdd sg13_hv_pmos w=1u l=0.5u ng=2 as=0.17p ad=0.17p ps=1.34u pd=1.34u
 XMbit5_dump dump d5 bit5_com avdd sg13_hv_pmos w=1u l=0.5u ng=2 as=0.17p ad=0.17p ps=1.34u pd=1.34u
 
 XMbit4_src1 bit4_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit4_cas1 bit4_com casc bit4_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit4_cas1 bit4_com dacref bit4_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit4_out out db4 bit4_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit4_dump dump d4 bit4_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -85,40 +84,40 @@ XMoff_src27 off_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p 
 XMoff_src28 off_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff_src29 off_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff_src30 off_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas1 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas2 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas3 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas4 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas5 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas6 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas7 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas8 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas9 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas10 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas11 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas12 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas13 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas14 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas15 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas16 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas17 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas18 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas19 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas20 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas21 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas22 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas23 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas24 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas25 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas26 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas27 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas28 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas29 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff_cas30 out casc off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas1 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas2 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas3 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas4 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas5 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas6 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas7 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas8 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas9 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas10 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas11 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas12 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas13 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas14 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas15 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas16 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas17 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas18 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas19 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas20 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas21 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas22 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas23 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas24 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas25 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas26 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas27 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas28 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas29 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_cas30 out dacref off_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SPLIT STAGE, 16 LSB DOWN TO 4 LSB
 XMsplit_src split_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsplit_cas split_casc casc split_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsplit_cas split_casc dacref split_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsplit_in_casc1 split_casc split_casc split_gate vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked diodes give the output the input's drain voltage
 XMsplit_in_casc2 split_casc split_casc split_gate vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsplit_in_casc3 split_casc split_casc split_gate vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -127,18 +126,18 @@ XMsplit_in1 split_gate split_gate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.3
 XMsplit_in2 split_gate split_gate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsplit_in3 split_gate split_gate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsplit_in4 split_gate split_gate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsplit_out_casc gate_lsb split_casc split_mid vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsplit_out_casc casc_lsb split_casc split_mid vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsplit_out split_mid split_gate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LSB REFERENCE DIODE, 1 LSB A CELL
-XMlsb_ref_src1 lsb_ref_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_src2 lsb_ref_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_src3 lsb_ref_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_src4 lsb_ref_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas1 gate_lsb casc lsb_ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas2 gate_lsb casc lsb_ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas3 gate_lsb casc lsb_ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas4 gate_lsb casc lsb_ref_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_src1 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_src2 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_src3 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_src4 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas1 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas2 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas3 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas4 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LSB CELLS
 XMbit3_src1 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -149,14 +148,14 @@ XMbit3_src5 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p
 XMbit3_src6 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit3_src7 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit3_src8 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas1 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas2 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas3 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas4 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas5 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas6 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas7 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit3_cas8 bit3_com casc bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas1 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas2 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas3 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas4 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas5 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas6 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas7 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit3_cas8 bit3_com casc_lsb bit3_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit3_out out db3 bit3_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit3_dump dump d3 bit3_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -164,35 +163,33 @@ XMbit2_src1 bit2_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p
 XMbit2_src2 bit2_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit2_src3 bit2_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit2_src4 bit2_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit2_cas1 bit2_com casc bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit2_cas2 bit2_com casc bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit2_cas3 bit2_com casc bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit2_cas4 bit2_com casc bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit2_cas1 bit2_com casc_lsb bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit2_cas2 bit2_com casc_lsb bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit2_cas3 bit2_com casc_lsb bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit2_cas4 bit2_com casc_lsb bit2_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit2_out out db2 bit2_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit2_dump dump d2 bit2_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMbit1_src1 bit1_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit1_src2 bit1_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit1_cas1 bit1_com casc bit1_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit1_cas2 bit1_com casc bit1_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit1_cas1 bit1_com casc_lsb bit1_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit1_cas2 bit1_com casc_lsb bit1_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit1_out out db1 bit1_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit1_dump dump d1 bit1_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMbit0_src1 bit0_src gate_lsb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbit0_cas1 bit0_com casc bit0_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbit0_cas1 bit0_com casc_lsb bit0_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbit0_out out db0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit0_dump dump d0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DUMP
-XMkeep_src keep_src gate_msb avdd avdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the dump above out, so a cell switched to out never waits on its own current
-XMkeep_cas dump casc keep_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdump_top dump dump dump_mid vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdump dump_mid dump_mid vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdump dump dump vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the unselected currents
 
 * WIRING
-Ccasc_est casc vss 5f ; wire estimate
+Cdacref_est dacref vss 5f ; wire estimate
 Cgate_msb_est gate_msb vss 10f ; wire estimate
 Cgate_lsb_est gate_lsb vss 5f ; wire estimate
+Ccasc_lsb_est casc_lsb vss 5f ; wire estimate
 Cout_est out vss 20f ; wire estimate
 Cdump_est dump vss 20f ; wire estimate
 

@@ -1,0 +1,72 @@
+* bipolar_core loop gain of the PTAT and CTAT loops
+
+* SUPPLY
+Vdd avdd 0 {vdd}
+
+* LOADS, NMOS CASCODE DIODES AS AT THE MIRROR INPUTS
+.subckt diode_load in vss
+XMcasc in in mid vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdiode mid mid vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends
+Xload_ptat ptat 0 diode_load
+Xload_ref ref 0 diode_load
+Xload_bias bias 0 diode_load
+Xload_ctat_ptat ctat_ptat 0 diode_load
+Xload_ctat_ref ctat_ref 0 diode_load
+Xload_ctat_bias ctat_bias 0 diode_load
+
+* PTAT LOOP, BROKEN AT THE BASE FOLLOWER GATE
+* The follower inside the core is scaled to nothing in .control and this copy takes its place, so the
+* inductor holds its gate at the core's own operating point. Keep its size in step with XMF of the cell.
+Xptat avdd 0 ptat ref bias bipolar_core
+XMF_copy xptat.pg3 ptat_gate xptat.base 0 sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Lptat xptat.d1 ptat_gate 1e9
+Cptat ptat_gate ptat_inject 1
+Vptat_inject ptat_inject 0 dc 0 ac 1
+
+* CTAT LOOP, BROKEN AT ITS FOLLOWER GATE
+* Same for XMF3 of the cell.
+Xctat avdd 0 ctat_ptat ctat_ref ctat_bias bipolar_core
+XMF3_copy xctat.pg4 ctat_gate xctat.base3 0 sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Lctat xctat.d3 ctat_gate 1e9
+Cctat ctat_gate ctat_inject 1
+Vctat_inject ctat_inject 0 dc 0 ac 1
+
+.control
+set num_threads=1
+alter @n.xptat.xmf.nsg13_hv_nmos[mult]=1e-9
+alter @n.xctat.xmf3.nsg13_hv_nmos[mult]=1e-9
+op
+ac dec 40 10 1g
+
+* PTAT LOOP
+let ptat_loop = -v(xptat.d1)/v(ptat_gate)
+let ptat_db = db(ptat_loop)
+let ptat_phase = 180/pi*cph(ptat_loop)
+meas ac ptat_ugf when ptat_db=0
+meas ac ptat_phase_ugf find ptat_phase at=ptat_ugf
+let ptat_margin = 180 + ptat_phase_ugf
+let ptat_dc_db = ptat_db[0]
+
+* CTAT LOOP
+let ctat_loop = -v(xctat.d3)/v(ctat_gate)
+let ctat_db = db(ctat_loop)
+let ctat_phase = 180/pi*cph(ctat_loop)
+meas ac ctat_ugf when ctat_db=0
+meas ac ctat_phase_ugf find ctat_phase at=ctat_ugf
+let ctat_margin = 180 + ctat_phase_ugf
+let ctat_dc_db = ctat_db[0]
+
+* FIGURES
+let phase_margin = min(ptat_margin, ctat_margin)
+let ptat_ugf_mhz = ptat_ugf/1e6
+let ctat_ugf_mhz = ctat_ugf/1e6
+echo "phase_margin_deg = $&phase_margin"
+echo "ptat_margin_deg = $&ptat_margin"
+echo "ctat_margin_deg = $&ctat_margin"
+echo "ptat_ugf_mhz = $&ptat_ugf_mhz"
+echo "ctat_ugf_mhz = $&ctat_ugf_mhz"
+echo "ptat_dc_gain_db = $&ptat_dc_db"
+echo "ctat_dc_gain_db = $&ctat_dc_db"
+.endc
+.end
