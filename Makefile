@@ -26,7 +26,7 @@ logic: $(LOGIC_NETLIST)
 
 # USER TARGETS
 typ: logic
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/typ
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 --out build/typ
 	@$(PYTHON) benches/measure.py table build/typ
 
 corners: logic

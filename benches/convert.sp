@@ -1,6 +1,11 @@
-tustempsar whole converter: forced end codes, then one conversion, at -20, 27 and 80 C
+* tustempsar whole converter: forced end codes, then one conversion, at -20, 27 and 80 C
 .include cells/tustempsar.spice
-.options method=gear reltol=1e-4
+* Solver: gear damps the latch edges; rshunt (1 TOhm on every node, at most 3.6 pA) and a 1 ns step ceiling
+* carry the run through the clock edges, where it otherwise stopped on "timestep too small"; KLU is the faster
+* sparse solver for a circuit of this size; itl4 lets a hard time point iterate longer before the step is cut.
+.options method=gear reltol=1e-4 rshunt=1e12 klu itl4=100
+.csparam supply_v={vdd}
+.csparam logic_v={vlogic}
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -48,7 +53,7 @@ save vavdd#branch xcomparator:a#branch xcomparator:b#branch code_7 code_6 code_5
 * Edge 7 restarts in normal mode and edge 16 writes the code.
 foreach temperature -20 27 80
   option temp=$temperature
-  tran 0.2n 3.51u
+  tran 5n 3.51u 0 1n
 
   meas tran ia_low find xcomparator:a#branch at=0.795u
   meas tran ib_low find xcomparator:b#branch at=0.795u
@@ -60,7 +65,7 @@ foreach temperature -20 27 80
   let weight = 128
   foreach bit 7 6 5 4 3 2 1 0
     meas tran level find v(code_$bit) at=3.36u
-    if level > {vlogic}/2
+    if level > logic_v/2
       let code = code + weight
     end
     let weight = weight / 2
@@ -74,7 +79,7 @@ foreach temperature -20 27 80
   echo "convert $temperature supply_a $&supply"
   echo "convert $temperature code $&code"
   echo "convert $temperature valid_v $&strobe"
-  echo "convert $temperature vdd {vdd}"
+  echo "convert $temperature vdd $&supply_v"
   destroy all
 end
 .endc

@@ -236,8 +236,8 @@ def run(argv):
     if not table:
         raise MeasureError(f"no {bench} lines in {path}")
     if bench == "trim":
-        points = read_raw(lines, "trimpoints").get("grid", {})
-        figures = trim_figures(table, points.get("first", 0.0), points.get("second", 60.0))
+        points = read_raw(lines, "trimpoints")
+        figures = trim_figures(table, need(points, "grid", "first"), need(points, "grid", "second"))
     else:
         figures = BENCHES[bench](table)
     for name, value in figures.items():

@@ -1,9 +1,14 @@
-tustempsar forced-code mode: decisions two codes either side of the ideal code
+* tustempsar forced-code mode: decisions two codes either side of the ideal code
 .include cells/tustempsar.spice
-.options method=gear reltol=1e-4
+* Solver: gear damps the latch edges; rshunt (1 TOhm on every node, at most 3.6 pA) and a 1 ns step ceiling
+* carry the run through the clock edges, where it otherwise stopped on "timestep too small"; KLU is the faster
+* sparse solver for a circuit of this size; itl4 lets a hard time point iterate longer before the step is cut.
+.options method=gear reltol=1e-4 rshunt=1e12 klu itl4=100
 .param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 high=0
 * forced at 0 to 255 gives that one code's decision, as a tester would read it
 .param forced=-1
+.csparam forced={forced}
+.csparam logic_v={vlogic}
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -45,9 +50,6 @@ cloadd decision 0 5f
 
 .control
 set num_threads=1
-save xcomparator:a#branch xcomparator:b#branch decision
-
-let forced = {forced}
 if forced >= 0
   let rest = forced
   foreach bit 0 1 2 3 4 5 6 7
@@ -56,16 +58,18 @@ if forced >= 0
     alterparam c$bit = $&level
   end
   reset
-  tran 0.2n 0.96u
+  save decision
+  tran 5n 0.96u 0 1n
   meas tran level find v(decision) at=0.95u
-  echo "testmode forced code {forced}"
+  echo "testmode forced code $&forced"
   echo "testmode forced decision $&level"
-  echo "testmode forced vlogic {vlogic}"
+  echo "testmode forced vlogic $&logic_v"
 else
   * Ideal code from the end codes: edge 2 loads 0x00, edge 4 loads 0xFF.
   alterparam high = 1
   reset
-  tran 0.2n 1.2u
+  save xcomparator:a#branch xcomparator:b#branch
+  tran 5n 1.2u 0 1n
   meas tran ia find xcomparator:a#branch at=0.795u
   meas tran ib_low find xcomparator:b#branch at=0.795u
   meas tran ib_high find xcomparator:b#branch at=1.195u
@@ -77,28 +81,35 @@ else
   echo "testmode run i_b_high $&ib_high"
   echo "testmode run code_below $&below"
   echo "testmode run code_above $&above"
-  echo "testmode run vlogic {vlogic}"
+  echo "testmode run vlogic $&logic_v"
   set code_below = "$&below"
   set code_above = "$&above"
   alterparam high = 0
 
   * Edge 2 loads the code, edge 3 samples its first decision and edge 4 its second; read after edge 4.
-  foreach side below above
-    if $side eq below
-      let rest = $code_below
-    else
-      let rest = $code_above
-    end
-    foreach bit 0 1 2 3 4 5 6 7
-      let level = rest - 2*floor(rest/2)
-      let rest = floor(rest/2)
-      alterparam c$bit = $&level
-    end
-    reset
-    tran 0.2n 0.96u
-    meas tran level find v(decision) at=0.95u
-    echo "testmode run decision_$side $&level"
+  let rest = $code_below
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    alterparam c$bit = $&level
   end
+  reset
+  save decision
+  tran 5n 0.96u 0 1n
+  meas tran level find v(decision) at=0.95u
+  echo "testmode run decision_below $&level"
+
+  let rest = $code_above
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    alterparam c$bit = $&level
+  end
+  reset
+  save decision
+  tran 5n 0.96u 0 1n
+  meas tran level find v(decision) at=0.95u
+  echo "testmode run decision_above $&level"
 end
 .endc
 .end

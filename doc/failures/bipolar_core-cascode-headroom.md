@@ -11,3 +11,6 @@ too little for the cascode when VSG is small, hot and fast.
 
 ## Fix
 PCB is now 0.5u x 28u. The worst margin is 0.16 V at the slow corner (P4) and 0.15 V at fast, 80 C, 3.0 V (PC4).
+
+Figures here come from schematic block benches run while the block was designed; those benches are not kept in
+the repository, and the figures were not run again since.

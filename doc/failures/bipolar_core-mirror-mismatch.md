@@ -20,3 +20,6 @@ outputs take 3/4 of their PTAT share from the collector mirror and 1/4 from the 
 still adds back the base current. Every PMOS mirror unit is 0.5u x 40u. The PTAT loop's dominant capacitor grew
 from 20 x 20 um to 28 x 28 um because the follower's gm halved. The code sigma is now 3.3 at -20 C and 3.6 at
 80 C (10 seeds, tt).
+
+Figures here come from schematic block benches run while the block was designed; those benches are not kept in
+the repository, and the figures were not run again since.

@@ -10,5 +10,8 @@ not hold the kick node low against it, so kick sat at 0.56 V. MK1 and MK2 then p
 mirror gate and the cascode gate of the running core, which moved the collector current ratio.
 
 ## Fix
-We made the pull-up 0.5u x 200u and MKILL 4 um wide. The kick node now stays within a few tens of mV of
+The pull-up is now 0.5u x 200u and MKILL 4 um wide. The kick node now stays within a few tens of mV of
 ground at every corner, and MK1 leaks a few pA. The static start-up current is now 0.23 uA at 27 C (0.26 uA at -20 C).
+
+Figures here come from schematic block benches run while the block was designed; those benches are not kept in
+the repository, and the figures were not run again since.

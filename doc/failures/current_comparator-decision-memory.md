@@ -7,6 +7,9 @@ connected to the n-latch.
 The cause was the SR latch, which loaded the n-latch nodes directly. Its gate load on each side depends on the stored
 decision (Miller coupling from the output that starts to switch), so the n-latch favoured the previous result.
 
-We placed two identical inverters between the n-latch and the SR latch and changed the SR latch to NAND gates driven
+Two identical inverters now sit between the n-latch and the SR latch, and the SR latch is made of NAND gates driven
 by the inverted signals. Both n-latch nodes now see the same load whatever was stored, and the alternating test
 passes at tt, slow and fast.
+
+Figures here come from schematic block benches run while the block was designed; those benches are not kept in
+the repository, and the figures were not run again since.

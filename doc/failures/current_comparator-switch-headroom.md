@@ -9,3 +9,6 @@ input current.
 
 Every switch on a, b and the p-latch nodes is now a transmission gate, with an extra inverter for the reset gate's
 NMOS. At slow with 2.4 uA both nodes stay within a few millivolts of each other in reset and the decisions are right.
+
+Figures here come from schematic block benches run while the block was designed; those benches are not kept in
+the repository, and the figures were not run again since.
