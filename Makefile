@@ -30,7 +30,7 @@ typ: logic
 	@$(PYTHON) benches/measure.py table build/typ
 
 corners: logic
-	$(SIGNOFF) sim $(CONFIG) convert testmode trim supply startup loop --corner tt,slow,fast --samples 0 --out build/corners
+	$(SIGNOFF) sim $(CONFIG) convert testmode settling trim supply startup loop --corner tt,slow,fast --samples 0 --out build/corners
 
 mc: logic
 	@$(PYTHON) -c 'import sys; n = "$(SEEDS)"; sys.exit(0 if n.isdigit() and int(n) > 0 else "make mc: SEEDS must be a whole number of at least 1, not \"" + n + "\"")'

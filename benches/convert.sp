@@ -1,9 +1,9 @@
 * tustempsar whole converter: forced end codes, then one conversion, at -20, 27 and 80 C
 .include cells/tustempsar.spice
-* Solver: gear damps the latch edges; rshunt (1 TOhm on every node, at most 3.6 pA) and a 1 ns step ceiling
-* carry the run through the clock edges, where it otherwise stopped on "timestep too small"; KLU is the faster
-* sparse solver for a circuit of this size; itl4 lets a hard time point iterate longer before the step is cut.
-.options method=gear reltol=1e-4 rshunt=1e12 klu itl4=100
+* The run stopped on "timestep too small" at clock edges, at a different edge for each corner. A 1 TOhm shunt
+* on every node (at most 3.6 pA), a junction gmin of 1e-11 (7 pA, 0.1 % of a Q2 unit's current), a 1 ns step
+* ceiling and a tight truncation-error bound (trtol=1) carry it through. KLU is the faster solver at this size.
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 klu itl4=100 trtol=1
 .csparam supply_v={vdd}
 .csparam logic_v={vlogic}
 
@@ -14,12 +14,12 @@ vvss vss 0 0
 
 * CLOCK AND CONTROLS
 * clk idles high, so the comparator sits in reset through the operating point.
-* Rising edges at 0.3 us + k*200 ns: edge 1 at 0.3 us, edge 16 at 3.3 us.
+* Rising edges at 0.3 us + k*200 ns: edge 1 at 0.3 us, edge 15 at 3.1 us.
 vclk clk_source 0 PULSE({vlogic} 0 0.2u 1n 1n 99n 200n)
 rclk clk_source clk 1k
 vrst rst_source 0 PWL(0 0 0.1u 0 0.101u {vlogic})
 rrst rst_source rst_n 1k
-vmode mode_source 0 PWL(0 {vlogic} 1.15u {vlogic} 1.151u 0)
+vmode mode_source 0 PWL(0 {vlogic} 0.95u {vlogic} 0.951u 0)
 rmode mode_source test_mode 1k
 vcode code_source 0 PWL(0 0 0.75u 0 0.751u {vlogic})
 rcode7 code_source test_code_7 1k
@@ -50,27 +50,28 @@ set num_threads=1
 save vavdd#branch xcomparator:a#branch xcomparator:b#branch code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid
 
 * Edge 2 loads 0x00 and edge 4 loads 0xFF; each is read at the end of the reset phase of its second cycle.
-* Edge 7 restarts in normal mode and edge 16 writes the code.
+* test_mode falls after edge 4, edge 6 restarts in normal mode and edge 15 writes the code. The supply
+* current is averaged over the ten cycles of that conversion.
 foreach temperature -20 27 80
   option temp=$temperature
-  tran 5n 3.51u 0 1n
+  tran 5n 3.31u 0 1n
 
   meas tran ia_low find xcomparator:a#branch at=0.795u
   meas tran ib_low find xcomparator:b#branch at=0.795u
   meas tran ia_high find xcomparator:a#branch at=1.195u
   meas tran ib_high find xcomparator:b#branch at=1.195u
-  meas tran supply avg vavdd#branch from=1.5u to=3.5u
+  meas tran supply avg vavdd#branch from=1.3u to=3.3u
 
   let code = 0
   let weight = 128
   foreach bit 7 6 5 4 3 2 1 0
-    meas tran level find v(code_$bit) at=3.36u
+    meas tran level find v(code_$bit) at=3.16u
     if level > logic_v/2
       let code = code + weight
     end
     let weight = weight / 2
   end
-  meas tran strobe find v(valid) at=3.36u
+  meas tran strobe find v(valid) at=3.16u
 
   echo "convert $temperature i_a_low $&ia_low"
   echo "convert $temperature i_b_low $&ib_low"

@@ -1,9 +1,9 @@
 * tustempsar forced-code mode: decisions two codes either side of the ideal code
 .include cells/tustempsar.spice
-* Solver: gear damps the latch edges; rshunt (1 TOhm on every node, at most 3.6 pA) and a 1 ns step ceiling
-* carry the run through the clock edges, where it otherwise stopped on "timestep too small"; KLU is the faster
-* sparse solver for a circuit of this size; itl4 lets a hard time point iterate longer before the step is cut.
-.options method=gear reltol=1e-4 rshunt=1e12 klu itl4=100
+* The run stopped on "timestep too small" at clock edges, at a different edge for each corner. A 1 TOhm shunt
+* on every node (at most 3.6 pA), a junction gmin of 1e-11 (7 pA, 0.1 % of a Q2 unit's current), a 1 ns step
+* ceiling and a tight truncation-error bound (trtol=1) carry it through. KLU is the faster solver at this size.
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 klu itl4=100 trtol=1
 .param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 high=0
 * forced at 0 to 255 gives that one code's decision, as a tester would read it
 .param forced=-1

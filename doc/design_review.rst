@@ -91,15 +91,17 @@ Cases of the second reading
      - A 3 mV threshold mismatch in the comparator latch at 2 uA equals about 14 codes, which no budget holds.
        At -20 C with a 2-sigma core and the corner shift the code clips at 0.
      - high
-     - The latch is sized for its offset and the offset is measured with mismatch seeds.
-     - open: the trim bench does not yet add the comparator offset to its codes (listed in signoff/pending)
+     - The comparator's offset must be measured with mismatch seeds at -20 and 80 C and added to the trim
+       bench's codes before clipping, and the latch resized if the sum leaves the guard.
+     - open: no bench runs the comparator with mismatch yet, and the trim bench leaves it out (listed in
+       signoff/pending). The rest of the spread is now 6.3 to 7.2 codes (1 sigma, 20 seeds, every corner).
    * - C2
      - A trim bench that takes codes from the DAC end points alone never sees a light MSB. A 3 % light MSB
        loses codes 125 to 127 and leaves about 0.95 C after trim.
      - high
-     - The trim bench reads I_B for every DAC bit alone and finds the code by a SAR walk over those weights,
-       removing only the rounding of an ideal quantiser.
-     - trim bench; ``tests/test_measure.py`` (a 3 % light MSB must show)
+     - The trim bench reads I_B for each DAC bit alone and for codes 0 and 255, finds each code by a SAR walk
+       over those weights with the half-LSB threshold, and removes only the rounding of an ideal quantiser.
+     - trim bench, 20 seeds at every corner; ``tests/test_measure.py`` (a 3 % light MSB must show)
    * - C3
      - The three convert temperatures never put a large DAC step next to a decision, so a settling residue of
        3 LSB after the 64 LSB step passes every row.
