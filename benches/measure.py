@@ -148,9 +148,10 @@ def trim_errors(points, first, second):
     return {t: first + (value - clean[first]) / slope - t for t, value in clean.items()}
 
 
-def trim_figures(table, first=0.0, second=60.0):
+def trim_points(table):
+    """Code and ideal code at each temperature of the trim sweep."""
     points = {}
-    for key, row in table.items():
+    for key in table:
         temperature = float(key)
         i_a = port_current(need(table, key, "i_a"))
         i_b_zero = port_current(need(table, key, "i_b_0"))
@@ -159,6 +160,11 @@ def trim_figures(table, first=0.0, second=60.0):
         lsb = full_scale(i_b_zero, i_b_full) / 256.0
         code = sar_code(i_a, i_b_zero, weights, lsb)
         points[temperature] = (code, ideal_code(i_a, i_b_zero, i_b_full))
+    return points
+
+
+def trim_figures(table, first=0.0, second=60.0):
+    points = trim_points(table)
     if len(points) < 3:
         raise MeasureError(f"only {len(points)} temperatures in the trim sweep")
     errors = trim_errors(points, first, second)

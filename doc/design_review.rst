@@ -94,7 +94,7 @@ Cases of the second reading
      - The comparator's offset must be measured with mismatch seeds at -20 and 80 C and added to the trim
        bench's codes before clipping, and the latch resized if the sum leaves the guard.
      - open: no bench runs the comparator with mismatch yet, and the trim bench leaves it out (listed in
-       signoff/pending). The rest of the spread is now 6.3 to 7.2 codes (1 sigma, 20 seeds, every corner).
+       signoff/pending). The rest of the spread is 10.6 to 11.3 codes (1 sigma, 20 seeds, every corner).
    * - C2
      - A trim bench that takes codes from the DAC end points alone never sees a light MSB. A 3 % light MSB
        loses codes 125 to 127 and leaves about 0.95 C after trim.
@@ -106,8 +106,10 @@ Cases of the second reading
      - The three convert temperatures never put a large DAC step next to a decision, so a settling residue of
        3 LSB after the 64 LSB step passes every row.
      - high
-     - The residue at the decision instant after the large SAR steps is measured against the settled value.
-     - open (listed in signoff/pending)
+     - The settling bench steps the code through the level shifters from 0x80 to 0x40, back to 0x80 and to
+       0xC0, and reads I_B at the comparator 95 ns after each step against its settled value. It showed that
+       4u x 40u mirrors, chosen for matching, left 42 LSB, so the A and B mirrors are 2u x 8u.
+     - settling bench, own row settling_residue (at most 0.2 LSB, every corner)
    * - C4
      - The trimmed error is judged on the schematic core, while an extraction that merges the HBTs into two
        instances would draw 14 % mismatch and about 25 codes of spread.

@@ -21,9 +21,17 @@ inversion, where the threshold mismatch enters the current at gm/I of about 25 p
 (2u x 8u) were in the same state.
 
 ## Fix
-The A, B, ptat and dac devices of the mirrors are now 4u x 40u, the reference and dacref units 1u x 40u, and
-every PMOS unit of the DAC and NMOS unit of its split stage 1u x 40u. All run near strong inversion. The same
-probe now gives 0.25 % (A), 0.29 % (B), 0.53 % (dacref) and 0.25 % (DAC offset), and the trim bench with 20
-seeds gives a code sigma of 6.3 to 6.4 at -20 C and 7.1 to 7.2 at 80 C. Every seed stays inside the codes and the
-worst trimmed error is 1.31 C (fast, seed 3). The probe is a scratch deck and is not kept; the trim figures come
-from `make mc SEEDS=20` on the schematic.
+Every PMOS unit of the DAC and NMOS unit of its split stage is now 1u x 40u, and the reference and dacref units
+of the mirrors 1u x 40u, all near strong inversion. They carry DC bias only, so their gate area costs no speed.
+The same probe gives 0.53 % for dacref and 0.25 % for the DAC offset.
+
+The A, B, ptat and dac devices of the mirrors were first made 4u x 40u (0.25 % and 0.29 %), but node dac then
+settled far too slowly: the settling bench left 42 LSB of a 64 LSB step after 95 ns. At 2u x 20u it still
+left 10.6 LSB. They are now 2u x 8u, with a residue of 0.08 LSB at tt and slow and 1.26 % mismatch (B, probe at
+tt). The trim bench with 20 seeds then gives a code sigma of 10.6 at -20 C and 10.9 to 11.3 at 80 C at the three
+corners. Every seed meets the trimmed-error limit, the worst at 1.02 C (tt, seed 8), but the lowest code at
+-20 C is 0 to 3 in the worst seed of each corner, so the guard is used up. A faster mirror input (a follower or
+regulated diode on node dac) would let the A and B devices grow again.
+
+The probe is a scratch deck and is not kept. The trim figures come from `make mc SEEDS=20` on the schematic, the
+residues from the settling bench at tt.
