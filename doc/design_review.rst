@@ -67,8 +67,11 @@ Findings of the plan review
        14 cycles each.
      - medium
      - The convert deck is the budgeted longest run. Decks hold the clock idle through reset and start each
-       temperature from its operating point.
-     - bench CPU times in the README's results table
+       temperature from its operating point. A temperature is 16 cycles: two forced codes, a restart and one
+       whole conversion. It takes about 13 to 15 min at one thread, so a conversion takes about 8 min, above
+       the 4 min that called for reshaping. The solver settings that carry the run through the clock edges
+       cost most of it, as the design-failure note on clock-edge timestep failures records.
+     - open: bench CPU times in the README's results table (listed in signoff/pending)
    * - R9
      - The level shifters were booked at 0.2 uA, but with the latch they draw about 3 uA at 5 MHz.
      - low

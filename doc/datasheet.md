@@ -1,0 +1,51 @@
+# tustempsar datasheet
+
+tustempsar converts die temperature to an 8-bit code every 2 us (ten cycles of a 5 MHz clock) in IHP SG13G2.
+It runs from a 3.0 to 3.6 V analog rail and a 1.2 V logic rail over -20 to 80 C. The mean of 32 codes, taken
+off-chip, is the temperature reading; thermal noise at the comparator dithers the last decisions so that the
+mean resolves below one code.
+
+Every figure below names the run that made it. All come from the schematic (no block is drawn yet) and none
+from the model, which is not built yet.
+
+## Transfer function
+
+The code is the SAR's approximation of
+
+    ideal = 256 * (I_PTAT - I_OFF) / I_FS
+
+with I_PTAT, I_OFF and I_FS as seen at the comparator's inputs. I_FS is 256/255 of I_B(0xFF) - I_B(0x00).
+The comparator's threshold sits at +0.5 LSB, so the code rounds the ideal code. One code is about 0.5 K.
+
+![transfer at tt](transfer_tt.png)
+
+The plot is drawn by doc/plot_transfer.py from the DC trim bench at tt (`make trim T1=0 T2=60`): the code of a
+SAR walk over the measured DAC bit weights against the ideal code, and the error left after the two-point trim.
+The -0.44 C at -20 C is one code lost where the ideal code (28.50) sits on a rounding boundary and the LSB
+segment is 0.5 % heavy.
+
+DATASHEET_TABLE
+
+## Trim
+
+The converter is trimmed in production at two temperatures, 0 and 60 C by default. With the mean codes c1 at T1
+and c2 at T2, the temperature is
+
+    T = T1 + (code - c1) * (T2 - T1) / (c2 - c1)
+
+`make trim T1= T2=` runs this on the DC trim bench and prints the worst residual over -20 to 80 C with the
+rounding of an ideal quantiser taken out. The untrimmed code must stay inside 0 to 255 at both ends, because a
+clipped code cannot be trimmed.
+
+## Test mode
+
+With test_mode high the DAC holds test_code from the next clock edge and decision gives the comparator's result
+of every cycle. valid stays low. A tester steps test_code to find the code where decision changes, and checks
+monotonicity without temperature steps. `make testmode CODE=0x80` runs one forced code on the whole circuit.
+A change of test_mode restarts the sequence at cycle 0, and the first valid code follows a whole conversion.
+
+## Power and area
+
+Analog power during conversion is given in the table above. The area is not known yet, because no block is
+drawn. The architecture budgets 6,500 um2 for the core, 5,000 um2 for the DAC, 2,000 um2 for the mirrors,
+1,000 um2 for the comparator and shifters and 3,000 um2 for the logic.
