@@ -68,8 +68,8 @@ Findings of the plan review
      - medium
      - The convert deck is the budgeted longest run. Decks hold the clock idle through reset and start each
        temperature from its operating point. A temperature is 16 cycles: two forced codes, a restart and one
-       whole conversion. It takes about 13 to 15 min at one thread, so a conversion takes about 8 min, above
-       the 4 min that called for reshaping. The solver settings that carry the run through the clock edges
+       whole conversion. In CI it took 32 min for the three temperatures at one thread, so a conversion takes
+       about 6.6 min, above the 4 min that called for reshaping. The solver settings that carry the run through the clock edges
        cost most of it, as the design-failure note on clock-edge timestep failures records.
      - open: bench CPU times in the README's results table (listed in signoff/pending)
    * - R9

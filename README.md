@@ -23,7 +23,43 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet) and none from the model, which is not built yet. They
+were made by one `signoff run signoff/tustempsar.toml` inside `.ci/run` on a fresh clone of commit 590af86 on
+2026-12-23, which took 32 min of wall time on 8 cores and ended in SIGNOFF OPEN. The corners are tt (3.3 V,
+27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C); benches that convert sweep temperature themselves.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.36 | 0.47 | 0.48 |
+| codes at -20 / 27 / 80 C | | 29 / 123 / 229 | 27 / 120 / 225 | 30 / 125 / 232 |
+| ideal codes at -20 / 27 / 80 C | | 28.64 / 122.65 / 229.14 | 26.54 / 119.53 / 224.62 | 29.88 / 124.52 / 231.86 |
+| code span, 80 C less -20 C | at least 180 | 200 | 198 | 202 |
+| forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
+| analog power during conversion, 27 C (uW) | at most 120 at tt | 64.8 | 50.3 | 83.3 |
+| trimmed error, 0/60 C trim, 20 seeds (C) | at most 2.0 (stretch 1.2) | 1.02 | 0.85 | 0.76 |
+| untrimmed code sigma at -20 / 80 C, 20 seeds | | 10.6 / 11.2 | 10.6 / 11.3 | 10.6 / 10.9 |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | 0.0016 | 0.0012 | 0.0032 |
+| core start-up after 1 us and 100 us ramps (us) | at most 20 | 7.3 | 9.6 | 6.6 |
+| core loop phase margin (deg) | at least 45 | 65.8 | 66.9 | 60.0 |
+| largest VCE in the core, 3.0 to 3.6 V (V) | at most 1.2 (own row) | 0.69 | 0.75 | 0.63 |
+| I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | 0.078 | 0.083 | 0.059 |
+| resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
+| logic bench, reset test, flow slack and routing | | not built yet | | |
+
+Time of each bench at tt in that run, one ngspice thread each, with the eight cores busy:
+
+| bench | what one run holds | time |
+|---|---|---|
+| convert | whole circuit, 16 clock cycles at each of -20, 27 and 80 C | 31.8 min |
+| testmode | whole circuit, three forced-code runs of 5 to 6 cycles | 10.0 min |
+| trim | signal path in DC, 21 temperatures for 10 codes (one seed) | 43 s |
+| settling | signal path and level shifters, 3.5 us transient | 37 s |
+| startup | three cores, 160 us transient | 38 s |
+| supply | core and mirrors, DC sweep of avdd | 3 s |
+| loop | two cores, AC | 2 s |
+
+One whole conversion therefore takes about 6.6 min of CPU time, above the 4 min the plan allows. signoff/pending
+lists it with the rows and parts that are open.
 
 ## Use
 

@@ -24,7 +24,24 @@ SAR walk over the measured DAC bit weights against the ideal code, and the error
 The -0.44 C at -20 C is one code lost where the ideal code (28.50) sits on a rounding boundary and the LSB
 segment is 0.5 % heavy.
 
-DATASHEET_TABLE
+## Characteristics
+
+Schematic figures of one `signoff run` on 2026-12-23 (the results table of the README gives the same run at
+every corner). The corners are slow (ss, 3.0 V, -20 C), tt (3.3 V, 27 C) and fast (ff, 3.6 V, 80 C).
+
+| parameter | slow | tt | fast | unit |
+|---|---|---|---|---|
+| code at -20 C | 27 | 29 | 30 | |
+| code at 27 C | 120 | 123 | 125 | |
+| code at 80 C | 225 | 229 | 232 | |
+| error against the ideal code, worst of three temperatures | 0.47 | 0.36 | 0.48 | LSB |
+| slope, 80 C less -20 C over 100 K | 1.98 | 2.00 | 2.02 | codes/K |
+| analog power during conversion, 27 C | 50.3 | 64.8 | 83.3 | uW |
+| trimmed error, 0/60 C trim, worst of 20 seeds | 0.85 | 1.02 | 0.76 | C |
+| untrimmed code sigma at 80 C, 20 seeds | 11.3 | 11.2 | 10.9 | codes |
+| start-up, worst of 1 us and 100 us supply ramps | 9.6 | 7.3 | 6.6 | us |
+| resolution at 32 conversions | | not built yet | | K rms |
+
 
 ## Trim
 
