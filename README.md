@@ -26,7 +26,7 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 Every figure is from the schematic (no block is drawn yet) and none from the model, which is not built yet. They
 were made by one `signoff run signoff/tustempsar.toml` inside `.ci/run` on a fresh clone of commit 590af86 on
 2026-12-23, which took 32 min of wall time on 8 cores and ended in SIGNOFF OPEN. The corners are tt (3.3 V,
-27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C); benches that convert sweep temperature themselves.
+27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C). Benches that convert sweep temperature themselves.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Time of each bench at tt in that run, one ngspice thread each, with the eight co
 | supply | core and mirrors, DC sweep of avdd | 3 s |
 | loop | two cores, AC | 2 s |
 
-One whole conversion therefore takes about 6.6 min of CPU time, above the 4 min the plan allows. signoff/pending
+One whole conversion therefore takes about 6.6 min of CPU time, above its budget of 4 min. signoff/pending
 lists it with the rows and parts that are open.
 
 ## Use
@@ -66,7 +66,7 @@ lists it with the rows and parts that are open.
 Two commands do the whole set-up on a fresh machine with the tools below:
 
 ```
-make typ     # the whole converter at typical, each code beside its ideal code
+make typ     # the whole converter at typical, each code beside its ideal code (about 30 min)
 make test    # the project's own tests, then signoff run signoff/tustempsar.toml (what CI runs)
 ```
 
