@@ -97,7 +97,8 @@ Cases of the second reading
      - The comparator's offset must be measured with mismatch seeds at -20 and 80 C and added to the trim
        bench's codes before clipping, and the latch resized if the sum leaves the guard.
      - open: no bench runs the comparator with mismatch yet, and the trim bench leaves it out (listed in
-       signoff/pending). The rest of the spread is 10.6 to 11.3 codes (1 sigma, 20 seeds, every corner).
+       signoff/pending). The rest of the spread is 10.6 to 11.3 codes (1 sigma, 20 seeds, every corner, trim
+       bench in CI, schematic).
    * - C2
      - A trim bench that takes codes from the DAC end points alone never sees a light MSB. A 3 % light MSB
        loses codes 125 to 127 and leaves about 0.95 C after trim.
