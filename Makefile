@@ -6,11 +6,13 @@ T1       ?= 0
 T2       ?= 60
 CODE     ?= 0x80
 CORNERS  := tt slow fast
+CROSSINGS := slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := loop supply startup settling trim
 export TMPDIR ?= /tmp
 
 LOGIC_NETLIST := build/sar_logic.spice
 
-.PHONY: all logic typ corners mc trim testmode core noise test check-args clean
+.PHONY: all logic typ corners crossings mc trim testmode core noise test check-args clean
 
 all: logic
 
@@ -31,6 +33,9 @@ typ: logic
 
 corners: logic
 	$(SIGNOFF) sim $(CONFIG) convert testmode settling trim supply startup loop --corner tt,slow,fast --samples 0 --out build/corners
+
+crossings: logic
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 mc: logic
 	@$(PYTHON) -c 'import sys; n = "$(SEEDS)"; sys.exit(0 if n.isdigit() and int(n) > 0 else "make mc: SEEDS must be a whole number of at least 1, not \"" + n + "\"")'
