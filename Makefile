@@ -1,6 +1,7 @@
 CONFIG   := signoff/tustempsar.toml
 SIGNOFF  := signoff
 PYTHON   := python3
+PYTHON_EXE ?= python3
 SEEDS    ?= 20
 T1       ?= 0
 T2       ?= 60
@@ -9,8 +10,9 @@ CORNERS  := tt slow fast
 export TMPDIR ?= /tmp
 
 LOGIC_NETLIST := build/sar_logic.spice
+CORE_GDS      := build/bipolar_core.gds
 
-.PHONY: all logic typ corners mc trim testmode core noise test check-args clean
+.PHONY: all logic core-gds typ corners mc trim testmode core noise test check-args clean
 
 all: logic
 
@@ -23,6 +25,14 @@ $(LOGIC_NETLIST): build/sar_logic.json flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $@
 
 logic: $(LOGIC_NETLIST)
+
+# CORE LAYOUT
+# KLayout's Python module and the kit's PCells load only under $(PYTHON_EXE).
+$(CORE_GDS): layout/bipolar_core.py
+	@mkdir -p build
+	$(PYTHON_EXE) layout/bipolar_core.py $@
+
+core-gds: $(CORE_GDS)
 
 # USER TARGETS
 typ: logic
@@ -44,17 +54,17 @@ testmode: logic
 	@$(PYTHON) benches/measure.py check-code "$(CODE)"
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") --out build/testmode
 
-core:
-	@echo "make core: the bipolar core's layout (layout/bipolar_core.py) is not built yet; see signoff/pending" >&2
-	@exit 2
+core: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
 
 noise:
 	@echo "make noise: the noise bench and the SystemVerilog model are not built yet; see signoff/pending" >&2
 	@exit 2
 
 # CHECKS
-test: logic
+test: logic $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -142,19 +142,4 @@ XMKILL kick nb vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMK1 pg2 kick vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the mirror gate down in the zero state
 XMK2 pcg kick vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same for the cascode gate
 
-* WIRING
-Cbase_est base vss 10f ; wire estimate
-Cd1_est d1 vss 5f ; wire estimate
-Cpg2_est pg2 vss 10f ; wire estimate
-Cpg3_est pg3 vss 10f ; wire estimate
-Cpg4_est pg4 vss 5f ; wire estimate
-Cpcg_est pcg vss 10f ; wire estimate
-Cgcas_est gcas vss 5f ; wire estimate
-Cc1_est c1 vss 3f ; wire estimate
-Cc2_est c2 vss 5f ; wire estimate
-Cd3_est d3 vss 3f ; wire estimate
-Cbase3_est base3 vss 3f ; wire estimate
-Cnb_est nb vss 3f ; wire estimate
-Cns_est ns vss 3f ; wire estimate
-Ckick_est kick vss 2f ; wire estimate
 .ends

@@ -24,7 +24,7 @@ def test_bad_arguments_stop_with_a_message(arguments, message):
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("target", ["core", "noise"])
+@pytest.mark.parametrize("target", ["noise"])
 def test_parts_not_built_stop(target):
     result = make(target)
     assert result.returncode != 0

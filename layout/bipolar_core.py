@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# LAYERS
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "metal4_pin": (50, 2), "metal4_text": (50, 25),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+
+# TRACKS
+VIA = 0.19
+STUB = 0.2  # Metal2 riser from a pin up to its track
+TRACK = 0.24  # Metal3 track and Metal4 bus
+PITCH = 0.5
+CLEAR = 0.6  # first track above the highest pin of a row
+
+# PTAT ARRAY
+# Q1 sits at these (column, row) places of the 9 x 8 inner array, point-symmetric about its centre (4, 3.5).
+Q1_PLACES = [(1, 1), (7, 6), (7, 1), (1, 6), (3, 3), (5, 4), (5, 3), (3, 4)]
+NPN_COLUMN = 7.1
+NPN_ROW = 7.5
+
+
+class Item:
+    """A placed device or strap, kept in the coordinates of its row until the row is placed."""
+
+    def __init__(self, cell=None, x=0.0, y=0.0, rotation=0):
+        self.cell = cell
+        self.x = x
+        self.y = y
+        self.rotation = rotation
+        self.shapes = []
+        self.pins = []
+        self.low = 0.0
+        self.high = 0.0
+
+    def shape(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pin(self, x, y, net, style):
+        self.pins.append([x, y, net, style])
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("bipolar_core")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.cells = {}
+        self.buses = {"left": {}, "right": {}}
+        self.tracks = []
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def extent(self, cell, rotation):
+        return cell.dbbox().transformed(db.DCplxTrans(1, rotation, False, 0, 0))
+
+    # DEVICES
+    def mos(self, kind, w, l, strips, gates, x=0.0):
+        """One PCell with its schematic w, l and ng; strips and gates name the net of every diffusion and finger."""
+        ng = len(gates)
+        assert len(strips) == ng + 1
+        cell = self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        item = Item(cell, x, 0.0)
+        finger = w / ng
+        pitch = l + 0.38
+        for index, net in enumerate(strips):
+            item.pin(x + 0.15 + index * pitch, finger / 2, net, "m1")
+        for index, net in enumerate(gates):
+            item.pin(x + 0.34 + l / 2 + index * pitch, finger + 0.38, net, "poly")
+        right = x + ng * pitch + 0.3
+        item.tgo = (x - 0.62, -0.62, right + 0.62, finger + 0.9)
+        item.low, item.high, item.right = -0.62, finger + 0.9, right + 0.62
+        return item
+
+    def tap(self, kind, length, net, x, y):
+        cell = self.pcell(kind, w=f"{length}u", l="1u")
+        item = Item(cell, x, y)
+        item.pin(x + 0.5, y + 0.5, net, "m1")
+        item.low, item.high, item.right = y - 0.3, y + 1.3, x + length + 0.3
+        return item
+
+    def npn(self, x, y, collector, base, emitter):
+        item = Item(self.pcell("npn13G2"), x, y)
+        if collector == base == emitter:
+            item.shape("metal1", x - 0.35, y - 1.26, x + 0.35, y + 1.25)
+        else:
+            item.pin(x, y + 1.13, collector, "via1")
+            item.pin(x + 0.6, y, emitter, "m2")
+        item.shape("metal1", x - 1.65, y - 1.26, x - 0.9, y - 1.02)
+        item.pin(x - 1.5, y - 1.14, base, "m1")
+        item.low, item.high = y - 3.4, y + 3.8
+        return item
+
+    def resistor(self, l, b, ends, left):
+        """An rppd PCell turned so that both ends face up, its bounding box starting at left."""
+        cell = self.pcell("rppd", w="0.5u", l=f"{l}u", b=b)
+        box = self.extent(cell, 180)
+        x = left - box.left
+        item = Item(cell, x, 0.0, rotation=180)
+        terminals = []
+        pin_layer = self.layout.layer(8, 2)
+        for shape in cell.shapes(pin_layer).each():
+            centre = shape.dbbox().center()
+            terminals.append((-centre.x, -centre.y))
+        terminals.sort()
+        for (px, py), net in zip(terminals, ends):
+            item.pin(x + px, py, net, "m1")
+        item.low, item.high = box.bottom, box.top
+        item.left, item.right = x + box.left, x + box.right
+        return item
+
+    def capacitor(self, side, top_net, bottom_net, x):
+        """A cmim whose two plates come up through via stacks at its upper edge."""
+        s = side
+        item = Item(self.pcell("cmim", w=f"{s}u", l=f"{s}u"), x, 0.0)
+        item.shape("topmetal1", x + 1.0, s - 2.5, x + 3.6, s + 3.6)
+        item.shape("metal5", x + 1.3, s + 1.5, x + 3.3, s + 3.4)
+        item.topvia = (x + 2.3, s + 2.8)
+        item.stack = [(x + 1.8, s + 1.9, top_net)]
+        item.shape("metal5", x + s - 3.0, s, x + s + 0.6, s + 3.4)
+        item.stack.append((x + s - 1.2, s + 2.5, bottom_net))
+        for px, py, net in item.stack:
+            item.pin(px, py, net, "m5")
+        item.low, item.high, item.right = -0.6, s + 3.6, x + s + 0.6
+        return item
+
+    # PLACEMENT
+    def place(self, item, dy):
+        if item.cell is not None:
+            trans = db.DCplxTrans(1, item.rotation, False, item.x, item.y + dy)
+            self.top.insert(db.DCellInstArray(item.cell.cell_index(), trans))
+        for layer, x1, y1, x2, y2 in item.shapes:
+            self.box(layer, x1, y1 + dy, x2, y2 + dy)
+        if hasattr(item, "topvia"):
+            self.square("topvia1", item.topvia[0], item.topvia[1] + dy, 0.42)
+        for pin in item.pins:
+            pin[1] += dy
+            self.draw_pin(*pin)
+
+    def draw_pin(self, x, y, net, style):
+        if style == "poly":
+            self.box("gatpoly", x - 0.17, y - 0.3, x + 0.17, y + 0.17)
+            self.square("cont", x, y, 0.16)
+            self.box("metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17)
+        if style == "m1":
+            self.box("metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
+        if style in ("poly", "m1", "via1"):
+            self.square("via1", x, y, VIA)
+        if style == "m5":
+            for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2")):
+                self.square(via, x, y, VIA)
+                self.square(metal, x, y, 0.5)
+
+    def row(self, items, base, side):
+        """Place a row of items at base and run every pin up to a track of its own net above the row."""
+        for item in items:
+            self.place(item, base)
+        oxide = [item.tgo for item in items if hasattr(item, "tgo")]
+        if oxide:
+            self.box("tgo", min(o[0] for o in oxide), base + min(o[1] for o in oxide),
+                     max(o[2] for o in oxide), base + max(o[3] for o in oxide))
+        pins = [pin for item in items for pin in item.pins]
+        nets = []
+        for pin in pins:
+            if pin[2] not in nets:
+                nets.append(pin[2])
+        first = max(pin[1] for pin in pins) + CLEAR
+        track_y = {net: first + index * PITCH for index, net in enumerate(nets)}
+        for x, y, net, style in pins:
+            bottom = y if style in ("m2", "m5") else y - VIA / 2 - 0.05
+            self.box("metal2", x - STUB / 2, bottom, x + STUB / 2, track_y[net] + VIA / 2 + 0.05)
+            self.square("via2", x, track_y[net], VIA)
+        for net, ty in track_y.items():
+            xs = [pin[0] for pin in pins if pin[2] == net]
+            self.tracks.append((side, net, ty, min(xs), max(xs)))
+        top = first + (len(nets) - 1) * PITCH + VIA / 2 + 0.05
+        return top
+
+    def cross(self, y, nets):
+        for index, net in enumerate(nets):
+            ty = y + index * PITCH
+            self.tracks.append(("left", net, ty, None, None))
+            self.tracks.append(("right", net, ty, None, None))
+        return y + len(nets) * PITCH
+
+    def bays(self, left_edge, right_edge):
+        """Metal4 buses beside the array (left) and beside everything else (right), one per net."""
+        for side, edge, step in (("left", left_edge, -1), ("right", right_edge, 1)):
+            nets = []
+            for track_side, net, *_ in self.tracks:
+                if track_side == side and net not in nets:
+                    nets.append(net)
+            for index, net in enumerate(nets):
+                self.buses[side][net] = edge + step * (1.0 + index * PITCH)
+        half = TRACK / 2
+        spans = {}
+        crossings = {}
+        for side, net, ty, x1, x2 in self.tracks:
+            bx = self.buses[side][net]
+            if x1 is None:
+                crossings.setdefault((net, ty), []).append(bx)
+            else:
+                self.box("metal3", min(x1, bx) - 0.145, ty - half, max(x2, bx) + 0.145, ty + half)
+            self.square("via3", bx, ty, VIA)
+            low, high = spans.get((side, net), (ty, ty))
+            spans[(side, net)] = (min(low, ty), max(high, ty))
+        for (net, ty), xs in crossings.items():
+            if len(xs) == 2:
+                self.box("metal3", min(xs) - 0.145, ty - half, max(xs) + 0.145, ty + half)
+        for (side, net), (low, high) in spans.items():
+            bx = self.buses[side][net]
+            high = max(high, low + 2.0)
+            spans[(side, net)] = (low, high)
+            self.box("metal4", bx - half, low - 0.145, bx + half, high + 0.145)
+        return spans
+
+    def label(self, net, spans):
+        bx = self.buses["right"][net]
+        low, high = spans[("right", net)]
+        self.box("metal4_pin", bx - TRACK / 2, high - 1.0, bx + TRACK / 2, high)
+        text = db.DText(net, db.DTrans(db.DVector(bx, high - 0.5)))
+        self.top.shapes(self.layers["metal4_text"]).insert(text)
+
+
+def spread(groups):
+    """Order units so that every group is spread evenly over the sequence (centroids near the middle)."""
+    keyed = []
+    for name, count in groups:
+        for index in range(count):
+            keyed.append(((index + 0.5) / count, name))
+    keyed.sort()
+    return [name for _, name in keyed]
+
+
+def build(path):
+    core = Core()
+
+    # PMOS MIRROR UNITS
+    # 0.5u x 40u units in rows of two drain pairs (S D S D S). A drain diffusion serves the two units beside it,
+    # so units go in pairs of one drain; gates may differ within a pair.
+    pairs = [
+        ("ptat_sum", "pg2", "pg2", 16), ("ptat_sum", "pg3", "pg3", 5),
+        ("ref_sum", "pg2", "pg2", 3), ("ref_sum", "pg3", "pg3", 1), ("ref_sum", "pg4", "pg4", 5),
+        ("bias_sum", "pg2", "pg2", 1), ("bias_sum", "pg2", "pg4", 1), ("bias_sum", "pg4", "pg4", 2),
+        ("p1d", "pg2", "pg2", 4), ("p2d", "pg2", "pg2", 4), ("p6d", "pg2", "pg2", 4), ("p7d", "pg2", "pg2", 2),
+        ("p5d", "pg2", "pg2", 4), ("p3d", "pg3", "pg3", 2), ("p4d", "pg4", "pg4", 5),
+    ]
+    order = spread([((drain, left, right), count) for drain, left, right, count in pairs])
+    rows = []
+    while order:
+        rows.append(order[:2])
+        order = order[2:]
+
+    y = 0.0
+    x0 = 2.0
+    nwell_low = y - 2.2
+    for pair_row in rows:
+        strips = ["avdd"]
+        gates = []
+        for drain, left, right in pair_row:
+            strips += [drain, "avdd"]
+            gates += [left, right]
+        items = [core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)]
+        items.append(core.mos("pmosHV", 0.5 * len(gates), 40, strips, gates, x=x0))
+        if len(pair_row) == 1:
+            # the one odd unit, Pbias_ib, beside the last pair
+            items.append(core.mos("pmosHV", 0.5, 40, ["avdd", "bias_sum"], ["pg3"], x=x0 + 85.0))
+        top = core.row(items, y, "right")
+        y = top + 2.6
+
+    # START-UP PULL-UP
+    pullup = core.mos("pmosHV", 0.5, 200, ["kick", "avdd"], ["vss"], x=x0)
+    top = core.row([core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9), pullup], y, "right")
+    y = top + 2.6
+
+    # CASCODES
+    cascodes = [
+        ("ptat_sum", "ptat", 42), ("ref_sum", "ref", 18), ("bias_sum", "bias", 9), ("p1d", "d1", 8),
+        ("p2d", "pg2", 8), ("p3d", "pg3", 4), ("p6d", "gcas", 8), ("p7d", "ns", 4), ("p5d", "d3", 8),
+        ("p4d", "pg4", 10),
+    ]
+    items = [core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)]
+    x = x0
+    for source, drain, ng in cascodes:
+        strips = [source if index % 2 == 0 else drain for index in range(ng + 1)]
+        item = core.mos("pmosHV", float(ng), 1, strips, ["pcg"] * ng, x=x)
+        items.append(item)
+        x = item.right + 1.0
+    items.append(core.mos("pmosHV", 0.5, 28, ["avdd", "pcg"], ["pcg"], x=x))
+    pcb = items[-1]
+    top = core.row(items, y, "right")
+    nwell_high = y + 2.2
+    right_most = max(pcb.right, x0 + 202.0)
+    core.box("nwell", x0 - 24.0, nwell_low, right_most + 1.0, nwell_high)
+    y = max(top + 3.0, nwell_high + 3.0)
+
+    # NMOS
+    nmos = [
+        (2, 1, ["c1", "d1"], ["gcas", "gcas"], "MN1 d1 gcas c1"),
+        (2, 1, ["c2", "pg2"], ["gcas", "gcas"], "MN2"),
+        (2, 1, ["c3", "d3"], ["gcas", "gcas"], "MN3"),
+        (2, 1, ["base", "pg3"], ["d1", "d1"], "MF"),
+        (2, 1, ["base3", "pg4"], ["d3", "d3"], "MF3"),
+        (2, 1, ["nb", "gcas"], ["gcas", "gcas"], "MG"),
+        (1, 2, ["vss", "nb"], ["nb"], "MNB"),
+        (1, 4, ["vss", "pcg"], ["nb"], "MY"),
+        (4, 1, ["vss", "kick"], ["nb"], "MKILL"),
+        (1, 1, ["vss", "pg2"], ["kick"], "MK1"),
+        (1, 1, ["vss", "pcg"], ["kick"], "MK2"),
+        (2, 40, ["vss", "base"], ["ns"], "MS"),
+        (2, 40, ["vss", "ns"], ["ns"], "MSD"),
+    ]
+    items = [core.tap("ptap1", 20, "vss", x0 - 23.0, -2.4)]
+    x = x0
+    for w, l, strips, gates, _ in nmos:
+        if len(gates) == 2:
+            strips = [strips[0], strips[1], strips[0]]
+        item = core.mos("nmosHV", float(w), l, strips, gates, x=x)
+        items.append(item)
+        x = item.right + 1.5
+    top = core.row(items, y, "right")
+    y = top + 5.0
+
+    # BIPOLAR ARRAY (left bay)
+    # 9 x 8 Q1/Q2 array in a ring of dummies; Q3 in the column beside it with its own dummies.
+    array_base = y + 4.0
+    items = []
+    for row in range(10):
+        for column in range(13):
+            inner = (column - 1, row - 1)
+            x = 3.5 + column * NPN_COLUMN
+            if column <= 10:
+                if 1 <= column <= 9 and 1 <= row <= 8:
+                    if inner in Q1_PLACES:
+                        items.append((row, core.npn(x, 0.0, "c1", "base", "vss")))
+                    else:
+                        items.append((row, core.npn(x, 0.0, "c2", "base", "e2")))
+                else:
+                    items.append((row, core.npn(x, 0.0, "vss", "vss", "vss")))
+            elif 2 <= row <= 7:
+                if column == 11 and 3 <= row <= 6:
+                    items.append((row, core.npn(x, 0.0, "c3", "base3", "vss")))
+                else:
+                    items.append((row, core.npn(x, 0.0, "vss", "vss", "vss")))
+    array_top = array_base
+    for row in range(10):
+        array_top = core.row([item for r, item in items if r == row], array_base + row * NPN_ROW, "left")
+    core.row([core.tap("ptap1", 92, "vss", 0.0, -1.0)], array_base - 6.0, "left")
+
+    # RESISTORS AND CAPACITORS (right bay)
+    # Both ends of every resistor face up. Dummy segments of each resistor's own length flank it.
+    # A 0.5 um gap between PCell boxes (0.9 um of poly gap) keeps the salicide and implant blocks of
+    # neighbours apart.
+    x = 100.0
+    res_items = []
+    for l, b, ends in ((34.85, 7, ("e2", "vss")), (62.7, 39, ("base3", "vss"))):
+        for segments, nets in ((0, ("vss", "vss")), (b, ends), (0, ("vss", "vss"))):
+            item = core.resistor(l, segments, nets, x)
+            res_items.append(item)
+            x = item.right + 0.5
+        x += 3.0
+    cap_d1 = core.capacitor(28, "d1", "vss", x)
+    cap_d3 = core.capacitor(14, "d3", "vss", cap_d1.right + 3.0)
+    for cap in (cap_d1, cap_d3):
+        shift = -(cap.high - 0.6)
+        cap.y = shift
+        cap.shapes = [(layer, x1, y1 + shift, x2, y2 + shift) for layer, x1, y1, x2, y2 in cap.shapes]
+        cap.topvia = (cap.topvia[0], cap.topvia[1] + shift)
+        for pin in cap.pins:
+            pin[1] += shift
+    res_top = core.row(res_items + [cap_d1, cap_d3], array_top - 2.0, "right")
+
+    # BAY CROSSING
+    shared = ["vss", "c1", "c2", "e2", "base", "c3", "base3"]
+    core.cross(max(array_top, res_top) + 1.0, shared)
+
+    right_edge = max(right_most, cap_d3.right) + 1.0
+    spans = core.bays(-1.0, right_edge)
+    for net in ("avdd", "vss", "ptat", "ref", "bias"):
+        core.label(net, spans)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    core.layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/bipolar_core.gds")
