@@ -18,6 +18,8 @@ Xload_ctat_bias ctat_bias 0 diode_load
 * PTAT LOOP, BROKEN AT THE BASE FOLLOWER GATE
 * The follower inside the core is scaled to nothing in .control and this copy takes its place, so the
 * inductor holds its gate at the core's own operating point. Keep its size in step with XMF of the cell.
+* An extracted core numbers its devices anew, so benches/loop.py finds every finger of the follower by
+* its nets and puts an alter line for each below the FOLLOWERS OFF line.
 Xptat avdd 0 ptat ref bias bipolar_core
 XMF_copy xptat.pg3 ptat_gate xptat.base 0 sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Lptat xptat.d1 ptat_gate 1e9
@@ -34,8 +36,7 @@ Vctat_inject ctat_inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-alter @n.xptat.xmf.nsg13_hv_nmos[mult]=1e-9
-alter @n.xctat.xmf3.nsg13_hv_nmos[mult]=1e-9
+* FOLLOWERS OFF
 op
 ac dec 40 10 1g
 

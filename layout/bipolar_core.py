@@ -29,7 +29,8 @@ CLEAR = 0.6  # first track above the highest pin of a row
 # Q1 sits at these (column, row) places of the 9 x 8 inner array, point-symmetric about its centre (4, 3.5).
 Q1_PLACES = [(1, 1), (7, 6), (7, 1), (1, 6), (3, 3), (5, 4), (5, 3), (3, 4)]
 NPN_COLUMN = 7.1
-NPN_ROW = 7.5
+NPN_ROW = 8.3
+NPN_PITCH = 0.8  # wider track pitch on the array's nets, which carry the loops' fast poles
 
 
 class Item:
@@ -59,7 +60,7 @@ class Core:
         self.top = self.layout.create_cell("bipolar_core")
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.cells = {}
-        self.buses = {"left": {}, "right": {}}
+        self.buses = {}
         self.tracks = []
 
     def pcell(self, name, **params):
@@ -174,7 +175,7 @@ class Core:
                 self.square(via, x, y, VIA)
                 self.square(metal, x, y, 0.5)
 
-    def row(self, items, base, side):
+    def row(self, items, base, pitch=PITCH):
         """Place a row of items at base and run every pin up to a track of its own net above the row."""
         for item in items:
             self.place(item, base)
@@ -188,58 +189,39 @@ class Core:
             if pin[2] not in nets:
                 nets.append(pin[2])
         first = max(pin[1] for pin in pins) + CLEAR
-        track_y = {net: first + index * PITCH for index, net in enumerate(nets)}
+        track_y = {net: first + index * pitch for index, net in enumerate(nets)}
         for x, y, net, style in pins:
             bottom = y if style in ("m2", "m5") else y - VIA / 2 - 0.05
             self.box("metal2", x - STUB / 2, bottom, x + STUB / 2, track_y[net] + VIA / 2 + 0.05)
             self.square("via2", x, track_y[net], VIA)
         for net, ty in track_y.items():
-            xs = [pin[0] for pin in pins if pin[2] == net]
-            self.tracks.append((side, net, ty, min(xs), max(xs)))
-        top = first + (len(nets) - 1) * PITCH + VIA / 2 + 0.05
-        return top
+            self.tracks.append((net, ty, min(pin[0] for pin in pins if pin[2] == net)))
+        return first + (len(nets) - 1) * pitch + VIA / 2 + 0.05
 
-    def cross(self, y, nets):
-        for index, net in enumerate(nets):
-            ty = y + index * PITCH
-            self.tracks.append(("left", net, ty, None, None))
-            self.tracks.append(("right", net, ty, None, None))
-        return y + len(nets) * PITCH
-
-    def bays(self, left_edge, right_edge):
-        """Metal4 buses beside the array (left) and beside everything else (right), one per net."""
-        for side, edge, step in (("left", left_edge, -1), ("right", right_edge, 1)):
-            nets = []
-            for track_side, net, *_ in self.tracks:
-                if track_side == side and net not in nets:
-                    nets.append(net)
-            for index, net in enumerate(nets):
-                self.buses[side][net] = edge + step * (1.0 + index * PITCH)
+    def bay(self, edge):
+        """One Metal4 bus per net right of everything; every track ends on its own net's bus."""
+        nets = []
+        for net, *_ in self.tracks:
+            if net not in nets:
+                nets.append(net)
         half = TRACK / 2
         spans = {}
-        crossings = {}
-        for side, net, ty, x1, x2 in self.tracks:
-            bx = self.buses[side][net]
-            if x1 is None:
-                crossings.setdefault((net, ty), []).append(bx)
-            else:
-                self.box("metal3", min(x1, bx) - 0.145, ty - half, max(x2, bx) + 0.145, ty + half)
+        for index, net in enumerate(nets):
+            self.buses[net] = edge + 1.0 + index * PITCH
+        for net, ty, x in self.tracks:
+            bx = self.buses[net]
+            self.box("metal3", x - 0.145, ty - half, bx + 0.145, ty + half)
             self.square("via3", bx, ty, VIA)
-            low, high = spans.get((side, net), (ty, ty))
-            spans[(side, net)] = (min(low, ty), max(high, ty))
-        for (net, ty), xs in crossings.items():
-            if len(xs) == 2:
-                self.box("metal3", min(xs) - 0.145, ty - half, max(xs) + 0.145, ty + half)
-        for (side, net), (low, high) in spans.items():
-            bx = self.buses[side][net]
-            high = max(high, low + 2.0)
-            spans[(side, net)] = (low, high)
+            low, high = spans.get(net, (ty, ty))
+            spans[net] = (min(low, ty), max(high, ty, min(low, ty) + 2.0))
+        for net, (low, high) in spans.items():
+            bx = self.buses[net]
             self.box("metal4", bx - half, low - 0.145, bx + half, high + 0.145)
         return spans
 
     def label(self, net, spans):
-        bx = self.buses["right"][net]
-        low, high = spans[("right", net)]
+        bx = self.buses[net]
+        low, high = spans[net]
         self.box("metal4_pin", bx - TRACK / 2, high - 1.0, bx + TRACK / 2, high)
         text = db.DText(net, db.DTrans(db.DVector(bx, high - 0.5)))
         self.top.shapes(self.layers["metal4_text"]).insert(text)
@@ -288,12 +270,12 @@ def build(path):
         if len(pair_row) == 1:
             # the one odd unit, Pbias_ib, beside the last pair
             items.append(core.mos("pmosHV", 0.5, 40, ["avdd", "bias_sum"], ["pg3"], x=x0 + 85.0))
-        top = core.row(items, y, "right")
+        top = core.row(items, y)
         y = top + 2.6
 
     # START-UP PULL-UP
     pullup = core.mos("pmosHV", 0.5, 200, ["kick", "avdd"], ["vss"], x=x0)
-    top = core.row([core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9), pullup], y, "right")
+    top = core.row([core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9), pullup], y)
     y = top + 2.6
 
     # CASCODES
@@ -311,47 +293,22 @@ def build(path):
         x = item.right + 1.0
     items.append(core.mos("pmosHV", 0.5, 28, ["avdd", "pcg"], ["pcg"], x=x))
     pcb = items[-1]
-    top = core.row(items, y, "right")
+    top = core.row(items, y)
     nwell_high = y + 2.2
     right_most = max(pcb.right, x0 + 202.0)
     core.box("nwell", x0 - 24.0, nwell_low, right_most + 1.0, nwell_high)
-    y = max(top + 3.0, nwell_high + 3.0)
+    y = max(top, nwell_high) + 3.0
 
-    # NMOS
-    nmos = [
-        (2, 1, ["c1", "d1"], ["gcas", "gcas"], "MN1 d1 gcas c1"),
-        (2, 1, ["c2", "pg2"], ["gcas", "gcas"], "MN2"),
-        (2, 1, ["c3", "d3"], ["gcas", "gcas"], "MN3"),
-        (2, 1, ["base", "pg3"], ["d1", "d1"], "MF"),
-        (2, 1, ["base3", "pg4"], ["d3", "d3"], "MF3"),
-        (2, 1, ["nb", "gcas"], ["gcas", "gcas"], "MG"),
-        (1, 2, ["vss", "nb"], ["nb"], "MNB"),
-        (1, 4, ["vss", "pcg"], ["nb"], "MY"),
-        (4, 1, ["vss", "kick"], ["nb"], "MKILL"),
-        (1, 1, ["vss", "pg2"], ["kick"], "MK1"),
-        (1, 1, ["vss", "pcg"], ["kick"], "MK2"),
-        (2, 40, ["vss", "base"], ["ns"], "MS"),
-        (2, 40, ["vss", "ns"], ["ns"], "MSD"),
-    ]
-    items = [core.tap("ptap1", 20, "vss", x0 - 23.0, -2.4)]
-    x = x0
-    for w, l, strips, gates, _ in nmos:
-        if len(gates) == 2:
-            strips = [strips[0], strips[1], strips[0]]
-        item = core.mos("nmosHV", float(w), l, strips, gates, x=x)
-        items.append(item)
-        x = item.right + 1.5
-    top = core.row(items, y, "right")
-    y = top + 5.0
-
-    # BIPOLAR ARRAY (left bay)
-    # 9 x 8 Q1/Q2 array in a ring of dummies; Q3 in the column beside it with its own dummies.
-    array_base = y + 4.0
+    # BIPOLAR ARRAY
+    # 9 x 8 Q1/Q2 array in a ring of dummies, Q3 in the column beside it with its own dummies. The array
+    # sits at the right, next to the buses, to keep base, collector and emitter wiring short.
+    array_left = right_most - 13 * NPN_COLUMN
+    array_base = y + 6.0
     items = []
     for row in range(10):
         for column in range(13):
             inner = (column - 1, row - 1)
-            x = 3.5 + column * NPN_COLUMN
+            x = array_left + 3.5 + column * NPN_COLUMN
             if column <= 10:
                 if 1 <= column <= 9 and 1 <= row <= 8:
                     if inner in Q1_PLACES:
@@ -365,24 +322,15 @@ def build(path):
                     items.append((row, core.npn(x, 0.0, "c3", "base3", "vss")))
                 else:
                     items.append((row, core.npn(x, 0.0, "vss", "vss", "vss")))
-    array_top = array_base
+    core.row([core.tap("ptap1", 92, "vss", array_left, -1.0)], array_base - 6.0)
     for row in range(10):
-        array_top = core.row([item for r, item in items if r == row], array_base + row * NPN_ROW, "left")
-    core.row([core.tap("ptap1", 92, "vss", 0.0, -1.0)], array_base - 6.0, "left")
+        array_top = core.row([item for r, item in items if r == row], array_base + row * NPN_ROW, NPN_PITCH)
 
-    # RESISTORS AND CAPACITORS (right bay)
-    # Both ends of every resistor face up. Dummy segments of each resistor's own length flank it.
-    # A 0.5 um gap between PCell boxes (0.9 um of poly gap) keeps the salicide and implant blocks of
-    # neighbours apart.
-    x = 100.0
-    res_items = []
-    for l, b, ends in ((34.85, 7, ("e2", "vss")), (62.7, 39, ("base3", "vss"))):
-        for segments, nets in ((0, ("vss", "vss")), (b, ends), (0, ("vss", "vss"))):
-            item = core.resistor(l, segments, nets, x)
-            res_items.append(item)
-            x = item.right + 0.5
-        x += 3.0
-    cap_d1 = core.capacitor(28, "d1", "vss", x)
+    # RESISTORS AND CAPACITORS
+    # They hang from one pin line above the array, left of it, both ends of every resistor facing up.
+    # Dummy segments of each resistor's own length flank it. A 0.5 um gap between PCell boxes (0.9 um of
+    # poly gap) keeps the salicide and implant blocks of neighbours apart.
+    cap_d1 = core.capacitor(28, "d1", "vss", 0.0)
     cap_d3 = core.capacitor(14, "d3", "vss", cap_d1.right + 3.0)
     for cap in (cap_d1, cap_d3):
         shift = -(cap.high - 0.6)
@@ -391,14 +339,48 @@ def build(path):
         cap.topvia = (cap.topvia[0], cap.topvia[1] + shift)
         for pin in cap.pins:
             pin[1] += shift
-    res_top = core.row(res_items + [cap_d1, cap_d3], array_top - 2.0, "right")
+    x = cap_d3.right + 4.0
+    res_items = []
+    for l, b, ends in ((62.7, 39, ("base3", "vss")), (34.85, 7, ("e2", "vss"))):
+        for segments, nets in ((0, ("vss", "vss")), (b, ends), (0, ("vss", "vss"))):
+            item = core.resistor(l, segments, nets, x)
+            res_items.append(item)
+            x = item.right + 0.5
+        x += 3.0
+    assert x < array_left
+    y = core.row([cap_d1, cap_d3] + res_items, array_top + 1.5) + 3.0
 
-    # BAY CROSSING
-    shared = ["vss", "c1", "c2", "e2", "base", "c3", "base3"]
-    core.cross(max(array_top, res_top) + 1.0, shared)
+    # NMOS
+    # Right-aligned, so that the devices on the array's nets come last, next to the buses.
+    nmos = [
+        (1, 1, ["vss", "pg2"], ["kick"]),  # MK1
+        (1, 1, ["vss", "pcg"], ["kick"]),  # MK2
+        (4, 1, ["vss", "kick"], ["nb"]),  # MKILL
+        (1, 4, ["vss", "pcg"], ["nb"]),  # MY
+        (1, 2, ["vss", "nb"], ["nb"]),  # MNB
+        (2, 1, ["nb", "gcas"], ["gcas", "gcas"]),  # MG
+        (2, 40, ["vss", "ns"], ["ns"]),  # MSD
+        (2, 40, ["vss", "base"], ["ns"]),  # MS
+        (2, 1, ["base3", "pg4"], ["d3", "d3"]),  # MF3
+        (2, 1, ["c3", "d3"], ["gcas", "gcas"]),  # MN3
+        (2, 1, ["base", "pg3"], ["d1", "d1"]),  # MF
+        (2, 1, ["c1", "d1"], ["gcas", "gcas"]),  # MN1
+        (2, 1, ["c2", "pg2"], ["gcas", "gcas"]),  # MN2
+    ]
+    width = 0.0
+    for w, l, strips, gates in nmos:
+        width += len(gates) * (l + 0.38) + 0.3 + 1.5 + 0.62 * 2
+    x = right_most - width
+    items = [core.tap("ptap1", round(width + 22.0), "vss", x - 23.0, -2.4)]
+    for w, l, strips, gates in nmos:
+        if len(gates) == 2:
+            strips = [strips[0], strips[1], strips[0]]
+        item = core.mos("nmosHV", float(w), l, strips, gates, x=x)
+        items.append(item)
+        x = item.right + 1.5
+    core.row(items, y + 2.4)
 
-    right_edge = max(right_most, cap_d3.right) + 1.0
-    spans = core.bays(-1.0, right_edge)
+    spans = core.bay(right_most + 1.0)
     for net in ("avdd", "vss", "ptat", "ref", "bias"):
         core.label(net, spans)
 

@@ -1,0 +1,92 @@
+import os
+import re
+import subprocess
+import sys
+
+TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")
+MARKER = "* FOLLOWERS OFF"
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# core instance in the deck: gate net and the two ends of its follower
+FOLLOWERS = {"xptat": ("d1", {"pg3", "base"}), "xctat": ("d3", {"pg4", "base3"})}
+
+
+class DeckError(Exception):
+    pass
+
+
+def subcircuit_lines(text, name):
+    """Instance lines of one subcircuit, with continuation lines joined."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and lines:
+            lines[-1] += [word for word in " ".join(words)[1:].split()]
+        else:
+            lines.append(words)
+    return lines
+
+
+def followers(text, gate, ends, cell="bipolar_core"):
+    """Names of every NMOS finger in the cell with this gate and these two ends, in either order."""
+    names = []
+    for words in subcircuit_lines(text, cell):
+        if len(words) < 6 or words[5].lower() != "sg13_hv_nmos":
+            continue
+        drain, net, source = words[1:4]
+        if net == gate and {drain, source} == ends:
+            names.append(words[0].lower())
+    if not names:
+        raise DeckError(f"no follower with gate {gate} between {' and '.join(sorted(ends))} in {cell}")
+    return names
+
+
+def deck(template, text, header, netlist):
+    lines = template.splitlines()
+    if MARKER not in lines:
+        raise DeckError(f"the loop deck has no line {MARKER!r}")
+    alters = []
+    for instance, (gate, ends) in FOLLOWERS.items():
+        for name in followers(text, gate, ends):
+            alters.append(f"alter @n.{instance}.{name}.nsg13_hv_nmos[mult]=1e-9")
+    at = lines.index(MARKER)
+    body = lines[1:at + 1] + alters + lines[at + 1:]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(TEMPLATE) as handle:
+        template = handle.read()
+    with open(netlist) as handle:
+        text = handle.read()
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(template, text, header, netlist))
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    figures = [line.strip() for line in run.stdout.splitlines() if FIGURE.match(line)]
+    if run.returncode != 0 or not any(line.startswith("phase_margin_deg") for line in figures):
+        raise DeckError(f"ngspice gave no phase margin (exit {run.returncode}); see {folder}/run.log")
+    print("\n".join(figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DeckError, KeyError, OSError) as error:
+        sys.exit(f"loop: {error}")
