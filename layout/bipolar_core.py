@@ -22,7 +22,7 @@ LAYERS = {
 VIA = 0.19
 STUB = 0.2  # Metal2 riser from a pin up to its track
 TRACK = 0.24  # Metal3 track and Metal4 bus
-PITCH = 0.5
+PITCH = 0.8
 CLEAR = 0.6  # first track above the highest pin of a row
 
 # PTAT ARRAY
@@ -49,8 +49,8 @@ class Item:
     def shape(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def pin(self, x, y, net, style):
-        self.pins.append([x, y, net, style])
+    def pin(self, x, y, net, style, strap=None):
+        self.pins.append([x, y, net, style, strap])
 
 
 class Core:
@@ -62,6 +62,7 @@ class Core:
         self.cells = {}
         self.buses = {}
         self.tracks = []
+        self.straps = {}
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -159,7 +160,7 @@ class Core:
             self.square("topvia1", item.topvia[0], item.topvia[1] + dy, 0.42)
         for pin in item.pins:
             pin[1] += dy
-            self.draw_pin(*pin)
+            self.draw_pin(*pin[:4])
 
     def draw_pin(self, x, y, net, style):
         if style == "poly":
@@ -186,17 +187,39 @@ class Core:
         pins = [pin for item in items for pin in item.pins]
         nets = []
         for pin in pins:
-            if pin[2] not in nets:
+            if pin[4] is None and pin[2] not in nets:
                 nets.append(pin[2])
         first = max(pin[1] for pin in pins) + CLEAR
-        track_y = {net: first + index * pitch for index, net in enumerate(nets)}
-        for x, y, net, style in pins:
+        local = any(pin[4] is not None for pin in pins)
+        track_y = {net: first + (index + local) * pitch for index, net in enumerate(nets)}
+        for x, y, net, style, strap in pins:
+            ty = first if strap is not None else track_y[net]
             bottom = y if style in ("m2", "m5") else y - VIA / 2 - 0.05
-            self.box("metal2", x - STUB / 2, bottom, x + STUB / 2, track_y[net] + VIA / 2 + 0.05)
-            self.square("via2", x, track_y[net], VIA)
+            self.box("metal2", x - STUB / 2, bottom, x + STUB / 2, ty + VIA / 2 + 0.05)
+            self.square("via2", x, ty, VIA)
+            if strap is not None:
+                self.box("metal3", min(x, strap) - 0.145, ty - TRACK / 2, max(x, strap) + 0.145, ty + TRACK / 2)
+                self.square("via3", strap, ty, VIA)
+                self.straps.setdefault((net, strap), []).append(ty)
         for net, ty in track_y.items():
-            self.tracks.append((net, ty, min(pin[0] for pin in pins if pin[2] == net)))
-        return first + (len(nets) - 1) * pitch + VIA / 2 + 0.05
+            self.tracks.append((net, ty, min(pin[0] for pin in pins if pin[2] == net and pin[4] is None)))
+        return first + (len(nets) - 1 + local) * pitch + VIA / 2 + 0.05
+
+    def tie(self, y, pitch):
+        """Metal4 straps up to one track per net above them, which runs on to the bus."""
+        nets = []
+        for net, _ in self.straps:
+            if net not in nets:
+                nets.append(net)
+        for index, net in enumerate(nets):
+            ty = y + index * pitch
+            xs = [x for (strap_net, x) in self.straps if strap_net == net]
+            for x in xs:
+                low = min(self.straps[(net, x)])
+                self.box("metal4", x - TRACK / 2, low - 0.145, x + TRACK / 2, ty + 0.145)
+                self.square("via3", x, ty, VIA)
+            self.tracks.append((net, ty, min(xs)))
+        return y + (len(nets) - 1) * pitch + VIA / 2 + 0.05
 
     def bay(self, edge):
         """One Metal4 bus per net right of everything; every track ends on its own net's bus."""
@@ -256,8 +279,18 @@ def build(path):
         rows.append(order[:2])
         order = order[2:]
 
+    # Every gate and drain of the block drops onto a Metal4 strap of its net that runs up the block beside
+    # its finger or drain diffusion. Routing them along each row to the buses instead put about 1.5 pF on
+    # pg2 and slowed the start-up past its row. Sources go down to the row's well tap on Metal1.
     y = 0.0
     x0 = 2.0
+    unit = 40.38
+    drain_nets = []
+    for drain, *_ in pairs:
+        if drain not in drain_nets:
+            drain_nets.append(drain)
+    gate_straps = {net: [x0 + 20.34 + k * unit + 1.2 + i for k in range(4)] for i, net in enumerate(["pg2", "pg3", "pg4"])}
+    drain_straps = {net: [x0 + 0.15 + j * unit + 1.5 + i for j in (1, 3)] for i, net in enumerate(drain_nets)}
     nwell_low = y - 2.2
     for pair_row in rows:
         strips = ["avdd"]
@@ -265,13 +298,23 @@ def build(path):
         for drain, left, right in pair_row:
             strips += [drain, "avdd"]
             gates += [left, right]
-        items = [core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)]
-        items.append(core.mos("pmosHV", 0.5 * len(gates), 40, strips, gates, x=x0))
+        tap = core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)
+        mirrors = [core.mos("pmosHV", 0.5 * len(gates), 40, strips, gates, x=x0)]
         if len(pair_row) == 1:
             # the one odd unit, Pbias_ib, beside the last pair
-            items.append(core.mos("pmosHV", 0.5, 40, ["avdd", "bias_sum"], ["pg3"], x=x0 + 85.0))
-        top = core.row(items, y)
-        y = top + 2.6
+            mirrors.append(core.mos("pmosHV", 0.5, 40, ["avdd", "bias_sum"], ["pg3"], x=x0 + 85.0))
+        for item in mirrors:
+            for pin in list(item.pins):
+                x, _, net, style, _ = pin
+                if net == "avdd":
+                    item.pins.remove(pin)
+                    item.shape("metal1", x - 0.1, -1.2, x + 0.1, 0.3)
+                else:
+                    straps = gate_straps[net] if style == "poly" else drain_straps[net]
+                    pin[4] = min(straps, key=lambda strap: abs(strap - x))
+        top = core.row([tap] + mirrors, y)
+        y = top + 2.0
+    y = core.tie(y, 1.0) + 2.6
 
     # START-UP PULL-UP
     pullup = core.mos("pmosHV", 0.5, 200, ["kick", "avdd"], ["vss"], x=x0)
@@ -293,7 +336,7 @@ def build(path):
         x = item.right + 1.0
     items.append(core.mos("pmosHV", 0.5, 28, ["avdd", "pcg"], ["pcg"], x=x))
     pcb = items[-1]
-    top = core.row(items, y)
+    top = core.row(items, y, 1.0)
     nwell_high = y + 2.2
     right_most = max(pcb.right, x0 + 202.0)
     core.box("nwell", x0 - 24.0, nwell_low, right_most + 1.0, nwell_high)
