@@ -273,11 +273,21 @@ def build(path):
         ("p1d", "pg2", "pg2", 4), ("p2d", "pg2", "pg2", 4), ("p6d", "pg2", "pg2", 4), ("p7d", "pg2", "pg2", 2),
         ("p5d", "pg2", "pg2", 4), ("p3d", "pg3", "pg3", 2), ("p4d", "pg4", "pg4", 5),
     ]
+    # The order sets the rows; within each row the two pairs take the sides that keep every drain's count of
+    # left and right pairs level, so that each device's centroid also sits on the block's vertical axis.
     order = spread([((drain, left, right), count) for drain, left, right, count in pairs])
+    balance = {}
     rows = []
     while order:
-        rows.append(order[:2])
+        row = order[:2]
         order = order[2:]
+        if len(row) == 2:
+            first, second = (balance.get(key[0], 0) for key in row)
+            if abs(first + 1) + abs(second - 1) > abs(first - 1) + abs(second + 1):
+                row.reverse()
+            balance[row[0][0]] = balance.get(row[0][0], 0) + 1
+            balance[row[1][0]] = balance.get(row[1][0], 0) - 1
+        rows.append(row)
 
     # Every gate and drain of the block drops onto a Metal4 strap of its net that runs up the block beside
     # its finger or drain diffusion. Routing them along each row to the buses instead put about 1.5 pF on

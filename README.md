@@ -67,7 +67,7 @@ Two commands do the whole set-up on a fresh machine with the tools below:
 
 ```
 make typ     # the whole converter at typical, each code beside its ideal code (about 30 min)
-make test    # the project's own tests, then signoff run signoff/tustempsar.toml (what CI runs)
+make test    # the project's own tests, then signoff run on signoff/core.toml and signoff/tustempsar.toml (what CI runs)
 ```
 
 | target | runs |
@@ -77,7 +77,8 @@ make test    # the project's own tests, then signoff run signoff/tustempsar.toml
 | `make mc SEEDS=20` | trim bench with SEEDS mismatch seeds at every corner |
 | `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
 | `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
-| `make core`, `make noise` | not built yet: they stop with a message and exit 2 |
+| `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |
+| `make noise` | not built yet: it stops with a message and exits 2 |
 
 A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0) stops with a message before anything runs.
 
@@ -123,6 +124,7 @@ note for each design failure met, with its cause and fix.
 |---|---|
 | cells/ | one block a file, and the top level |
 | rtl/ | the SAR logic |
+| layout/ | the bipolar core's drawing script |
 | benches/ | ngspice decks and the measurement script that their post steps run |
 | flow/ | the Yosys script and the gate-netlist writer |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -63,6 +63,8 @@ A change of test_mode restarts the sequence at cycle 0, and the first valid code
 
 ## Power and area
 
-Analog power during conversion is given in the table above. The area is not known yet, because no block is
-drawn. The architecture budgets 6,500 um2 for the core, 5,000 um2 for the DAC, 2,000 um2 for the mirrors,
-1,000 um2 for the comparator and shifters and 3,000 um2 for the logic.
+Analog power during conversion is given in the table above. Only the bipolar core is drawn so far. It takes
+263 um x 290 um (76,300 um2, the bipolar_core.area_um2 figure of `signoff run signoff/core.toml`), against the
+6,500 um2 budgeted, because its 119 mirror units of 0.5u x 40u and the 0.5u x 200u start-up pull-up set the
+width of their rows. doc/bipolar_core_layout.md describes its floorplan. The architecture budgets 5,000 um2 for
+the DAC, 2,000 um2 for the mirrors, 1,000 um2 for the comparator and shifters and 3,000 um2 for the logic.
