@@ -54,10 +54,11 @@ runs named below).
 | figure | slow | tt | fast | run |
 |---|---|---|---|---|
 | working npn13G2 instances (Q1 + Q2 + Q3) | | 8 + 64 + 4 | | tests/test_core_layout.py |
-| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0012 | 0.0016 | 0.0032 | `signoff run signoff/core.toml -j 2` |
-| loop phase margin (deg) | 55.5 | 54.6 | 50.4 | `signoff sim signoff/tustempsar.toml loop` |
-| start-up, worst of 1 us and 100 us ramps (us) | | 16.3 | | `signoff sim signoff/tustempsar.toml startup` |
-| wiring on pg2 / base / c2 (fF) | | 741 / 206 / 194 | | the extracted netlist |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0012 | 0.0016 | 0.0032 | `signoff run signoff/core.toml` |
+| loop phase margin (deg) | 56.1 | 54.6 | 49.7 | `signoff sim signoff/tustempsar.toml loop` |
+| start-up, worst of 1 us and 100 us ramps (us) | 17.3 | 16.4 | 15.4 | `signoff sim signoff/tustempsar.toml startup` |
+| wiring on pg2 / base / c2 (fF) | | 747 / 206 / 194 | | the extracted netlist |
 
-The extracted npn13G2 instances lose the schematic's `selft=0`, so self-heating is on in every extracted run.
-It made no difference to the start-up run.
+The schematic gives 66 deg of margin and 7.3 us of start-up at tt, so the extracted wiring costs about 11 deg
+and 9 us, and the start-up keeps only 2.7 us of margin at slow. The extracted npn13G2 instances lose the
+schematic's `selft=0`, so self-heating is on in every extracted run. It made no difference to the start-up.

@@ -34,5 +34,6 @@ difference (25.49 us with and without).
 The array sits at the right, next to the buses, with its tracks at 0.8 um pitch, and the NMOS devices on the
 array's nets are placed at the right end of their row. In the mirror block every gate and drain drops onto a
 Metal4 strap of its net beside its diffusion, so a net crosses the block once. The sources go to the well tap
-of their row on Metal1. pg2 now has 741 fF of wiring, 608 fF of it to avdd, mostly the 40 um gate fingers'
-poly over the well. The extracted core then gives 16.3 us of start-up and 54.6 deg of margin at tt.
+of their row on Metal1. pg2 now has 747 fF of wiring, about 600 fF of it to avdd, mostly the 40 um gate
+fingers' poly over the well. The extracted core then gives 16.4 us of start-up at tt (17.3 us at slow) and a
+margin of 54.6 deg at tt (49.7 deg at fast).
