@@ -43,8 +43,6 @@ class Item:
         self.rotation = rotation
         self.shapes = []
         self.pins = []
-        self.low = 0.0
-        self.high = 0.0
 
     def shape(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -94,14 +92,14 @@ class Core:
             item.pin(x + 0.34 + l / 2 + index * pitch, finger + 0.38, net, "poly")
         right = x + ng * pitch + 0.3
         item.tgo = (x - 0.62, -0.62, right + 0.62, finger + 0.9)
-        item.low, item.high, item.right = -0.62, finger + 0.9, right + 0.62
+        item.right = right + 0.62
         return item
 
     def tap(self, kind, length, net, x, y):
         cell = self.pcell(kind, w=f"{length}u", l="1u")
         item = Item(cell, x, y)
         item.pin(x + 0.5, y + 0.5, net, "m1")
-        item.low, item.high, item.right = y - 0.3, y + 1.3, x + length + 0.3
+        item.right = x + length + 0.3
         return item
 
     def npn(self, x, y, collector, base, emitter):
@@ -113,7 +111,6 @@ class Core:
             item.pin(x + 0.6, y, emitter, "m2")
         item.shape("metal1", x - 1.65, y - 1.26, x - 0.9, y - 1.02)
         item.pin(x - 1.5, y - 1.14, base, "m1")
-        item.low, item.high = y - 3.4, y + 3.8
         return item
 
     def resistor(self, l, b, ends, left):
@@ -130,8 +127,7 @@ class Core:
         terminals.sort()
         for (px, py), net in zip(terminals, ends):
             item.pin(x + px, py, net, "m1")
-        item.low, item.high = box.bottom, box.top
-        item.left, item.right = x + box.left, x + box.right
+        item.right = x + box.right
         return item
 
     def capacitor(self, side, top_net, bottom_net, x):
@@ -141,12 +137,10 @@ class Core:
         item.shape("topmetal1", x + 1.0, s - 2.5, x + 3.6, s + 3.6)
         item.shape("metal5", x + 1.3, s + 1.5, x + 3.3, s + 3.4)
         item.topvia = (x + 2.3, s + 2.8)
-        item.stack = [(x + 1.8, s + 1.9, top_net)]
+        item.pin(x + 1.8, s + 1.9, top_net, "m5")
         item.shape("metal5", x + s - 3.0, s, x + s + 0.6, s + 3.4)
-        item.stack.append((x + s - 1.2, s + 2.5, bottom_net))
-        for px, py, net in item.stack:
-            item.pin(px, py, net, "m5")
-        item.low, item.high, item.right = -0.6, s + 3.6, x + s + 0.6
+        item.pin(x + s - 1.2, s + 2.5, bottom_net, "m5")
+        item.high, item.right = s + 3.6, x + s + 0.6
         return item
 
     # PLACEMENT
@@ -299,7 +293,8 @@ def build(path):
     for drain, *_ in pairs:
         if drain not in drain_nets:
             drain_nets.append(drain)
-    gate_straps = {net: [x0 + 20.34 + k * unit + 1.2 + i for k in range(4)] for i, net in enumerate(["pg2", "pg3", "pg4"])}
+    gate_straps = {net: [x0 + 20.34 + k * unit + 1.2 + i for k in range(4)]
+                   for i, net in enumerate(["pg2", "pg3", "pg4"])}
     drain_straps = {net: [x0 + 0.15 + j * unit + 1.5 + i for j in (1, 3)] for i, net in enumerate(drain_nets)}
     nwell_low = y - 2.2
     for pair_row in rows:
