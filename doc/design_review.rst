@@ -119,4 +119,5 @@ Cases of the second reading
        instances would draw 14 % mismatch and about 25 codes of spread.
      - high
      - The trim row moves to the extracted core, with its 72 HBTs checked as separate instances before the run.
-     - not built yet: the core's layout (listed in signoff/pending)
+     - tests/test_core_layout.py counts 76 working npn13G2, each its own instance, in the extracted core; the
+       20-seed trim row on it comes with the next whole run (listed in signoff/pending)
