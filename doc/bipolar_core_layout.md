@@ -54,7 +54,7 @@ runs named below).
 | figure | slow | tt | fast | run |
 |---|---|---|---|---|
 | working npn13G2 instances (Q1 + Q2 + Q3) | | 8 + 64 + 4 | | tests/test_core_layout.py |
-| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0012 | 0.0016 | 0.0032 | `signoff run signoff/core.toml` |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0013 | 0.0017 | 0.0032 | `signoff sim signoff/core.toml supply` (core alone, mirror inputs as bench load) |
 | loop phase margin (deg) | 56.1 | 54.6 | 49.7 | `signoff sim signoff/tustempsar.toml loop` |
 | start-up, worst of 1 us and 100 us ramps (us) | 17.3 | 16.4 | 15.4 | `signoff sim signoff/tustempsar.toml startup` |
 | wiring on pg2 / base / c2 (fF) | | 747 / 206 / 194 | | the extracted netlist |
