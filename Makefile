@@ -9,24 +9,33 @@ CORNERS  := tt slow fast
 export TMPDIR ?= /tmp
 
 LOGIC_NETLIST := build/sar_logic.spice
+LOGIC_COSIM   := build/sar_logic.vvp
+KIT_VERILOG   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all logic typ corners mc trim testmode core noise test check-args clean
 
 all: logic
 
 # LOGIC
-build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
+build/sar_logic.json build/sar_logic.v &: rtl/sar_logic.sv flow/synth.tcl
 	@mkdir -p build
 	yosys -q -l build/synth.log -c flow/synth.tcl
 
 $(LOGIC_NETLIST): build/sar_logic.json flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $@
 
-logic: $(LOGIC_NETLIST)
+# The kit's cell models make Icarus print a "sorry" for every ifnone path; they go to the log.
+$(LOGIC_COSIM): flow/sar_logic_cosim.v build/sar_logic.v
+	iverilog -g2012 -s sar_logic_cosim -o $@ flow/sar_logic_cosim.v build/sar_logic.v \
+	  $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v 2> build/iverilog.log \
+	  || { cat build/iverilog.log >&2; rm -f $@; exit 1; }
+
+logic: $(LOGIC_NETLIST) $(LOGIC_COSIM)
 
 # USER TARGETS
 typ: logic
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 --out build/typ
+	@rm -rf build/typ
+	@$(PYTHON) benches/measure.py follow build/typ $(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 --out build/typ
 	@$(PYTHON) benches/measure.py table build/typ
 
 corners: logic

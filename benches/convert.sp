@@ -1,9 +1,8 @@
-* tustempsar whole converter: forced end codes, then one conversion, at -20, 27 and 80 C
-.include cells/tustempsar.spice
-* The run stopped on "timestep too small" at clock edges, at a different edge for each corner. A 1 TOhm shunt
-* on every node (at most 3.6 pA), a junction gmin of 1e-11 (7 pA, 0.1 % of a Q2 unit's current), a 1 ns step
-* ceiling and a tight truncation-error bound (trtol=1) carry it through. KLU is the faster solver at this size.
-.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 klu itl4=100 trtol=1
+* tustempsar whole converter at one temperature: forced end codes, then one conversion
+.include $ROOT/cells/tustempsar.spice
+* XSPICE devices cut trtol to 1 unless xtrtol is given; 7 is ngspice's own default.
+.options method=gear reltol=1e-4 klu xtrtol=7
+.csparam temperature={temperature}
 .csparam supply_v={vdd}
 .csparam logic_v={vlogic}
 
@@ -52,36 +51,34 @@ save vavdd#branch xcomparator:a#branch xcomparator:b#branch code_7 code_6 code_5
 * Edge 2 loads 0x00 and edge 4 loads 0xFF; each is read at the end of the reset phase of its second cycle.
 * test_mode falls after edge 4, edge 6 restarts in normal mode and edge 15 writes the code. The supply
 * current is averaged over the ten cycles of that conversion.
-foreach temperature -20 27 80
-  option temp=$temperature
-  tran 5n 3.31u 0 1n
+option temp=$&temperature
+tran 5n 3.31u
+rusage all
 
-  meas tran ia_low find xcomparator:a#branch at=0.795u
-  meas tran ib_low find xcomparator:b#branch at=0.795u
-  meas tran ia_high find xcomparator:a#branch at=1.195u
-  meas tran ib_high find xcomparator:b#branch at=1.195u
-  meas tran supply avg vavdd#branch from=1.3u to=3.3u
+meas tran ia_low find xcomparator:a#branch at=0.795u
+meas tran ib_low find xcomparator:b#branch at=0.795u
+meas tran ia_high find xcomparator:a#branch at=1.195u
+meas tran ib_high find xcomparator:b#branch at=1.195u
+meas tran supply avg vavdd#branch from=1.3u to=3.3u
 
-  let code = 0
-  let weight = 128
-  foreach bit 7 6 5 4 3 2 1 0
-    meas tran level find v(code_$bit) at=3.16u
-    if level > logic_v/2
-      let code = code + weight
-    end
-    let weight = weight / 2
+let code = 0
+let weight = 128
+foreach bit 7 6 5 4 3 2 1 0
+  meas tran level find v(code_$bit) at=3.16u
+  if level > logic_v/2
+    let code = code + weight
   end
-  meas tran strobe find v(valid) at=3.16u
-
-  echo "convert $temperature i_a_low $&ia_low"
-  echo "convert $temperature i_b_low $&ib_low"
-  echo "convert $temperature i_a_high $&ia_high"
-  echo "convert $temperature i_b_high $&ib_high"
-  echo "convert $temperature supply_a $&supply"
-  echo "convert $temperature code $&code"
-  echo "convert $temperature valid_v $&strobe"
-  echo "convert $temperature vdd $&supply_v"
-  destroy all
+  let weight = weight / 2
 end
+meas tran strobe find v(valid) at=3.16u
+
+echo "convert run i_a_low $&ia_low"
+echo "convert run i_b_low $&ib_low"
+echo "convert run i_a_high $&ia_high"
+echo "convert run i_b_high $&ib_high"
+echo "convert run supply_a $&supply"
+echo "convert run code $&code"
+echo "convert run valid_v $&strobe"
+echo "convert run vdd $&supply_v"
 .endc
 .end

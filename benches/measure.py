@@ -7,7 +7,9 @@ $SIGNOFF_DIR (or a file given on the command line) and prints the bench's figure
 import glob
 import math
 import os
+import subprocess
 import sys
+import time
 
 TEMPERATURES = {"cold": -20.0, "room": 27.0, "hot": 80.0}
 
@@ -69,18 +71,26 @@ def port_current(value):
 
 # CONVERT
 
+CONVERT_NAMES = {"i_a_low", "i_a_high", "i_b_low", "i_b_high", "code", "valid_v"}
+
+
+def temperature_figures(table, key):
+    """Code and ideal code of one temperature of a convert run."""
+    i_a = (port_current(need(table, key, "i_a_low")) + port_current(need(table, key, "i_a_high"))) / 2
+    i_b_low = port_current(need(table, key, "i_b_low"))
+    i_b_high = port_current(need(table, key, "i_b_high"))
+    code = need(table, key, "code")
+    if need(table, key, "valid_v") <= 0.0:
+        raise MeasureError(f"valid was low when the code was read at {key} C")
+    return code, ideal_code(i_a, i_b_low, i_b_high)
+
+
 def convert_figures(table):
     keys = {"cold": "-20", "room": "27", "hot": "80"}
     figures = {}
     errors = {}
     for label, key in keys.items():
-        i_a = (port_current(need(table, key, "i_a_low")) + port_current(need(table, key, "i_a_high"))) / 2
-        i_b_low = port_current(need(table, key, "i_b_low"))
-        i_b_high = port_current(need(table, key, "i_b_high"))
-        code = need(table, key, "code")
-        if need(table, key, "valid_v") <= 0.0:
-            raise MeasureError(f"valid was low when the code was read at {key} C")
-        ideal = ideal_code(i_a, i_b_low, i_b_high)
+        code, ideal = temperature_figures(table, key)
         figures[f"code_{label}"] = code
         figures[f"ideal_{label}"] = ideal
         figures[f"error_{label}_lsb"] = code - ideal
@@ -202,29 +212,68 @@ def parse_trim_points(first_text, second_text):
     return points
 
 
+TABLE_HEADER = f"{'temperature':>12} {'code':>6} {'ideal':>8} {'error (LSB)':>12}"
+
+
+def table_row(temperature, code, ideal):
+    return f"{temperature:>10.0f} C {code:>6.0f} {ideal:>8.2f} {code - ideal:>12.2f}"
+
+
+def convert_log(folder):
+    logs = sorted(glob.glob(os.path.join(folder, "**", "convert", "**", "run.log"), recursive=True))
+    return logs[0] if logs else None
+
+
 def print_table(folder):
     """The codes of a convert run beside their ideal codes."""
-    logs = sorted(glob.glob(os.path.join(folder, "**", "convert", "**", "run.log"), recursive=True))
-    if not logs:
+    log_path = convert_log(folder)
+    if log_path is None:
         raise MeasureError(f"no convert run.log under {folder}")
-    with open(logs[0]) as log:
+    with open(log_path) as log:
         figures = convert_figures(read_raw(log, "convert"))
-    print(f"{'temperature':>12} {'code':>6} {'ideal':>8} {'error (LSB)':>12}")
+    print(TABLE_HEADER)
     for label, temperature in TEMPERATURES.items():
-        print(f"{temperature:>10.0f} C {figures['code_' + label]:>6.0f} {figures['ideal_' + label]:>8.2f}"
-              f" {figures['error_' + label + '_lsb']:>12.2f}")
+        print(table_row(temperature, figures["code_" + label], figures["ideal_" + label]))
+
+
+def follow(folder, command, poll=5.0):
+    """Run command and print each temperature of its convert run.log as soon as it is complete."""
+    process = subprocess.Popen(command)
+    shown = set()
+    print(TABLE_HEADER, flush=True)
+    while True:
+        running = process.poll() is None
+        log_path = convert_log(folder)
+        if log_path is not None:
+            with open(log_path) as log:
+                # the line being written may still be incomplete
+                table = read_raw([line for line in log if line.endswith("\n")], "convert")
+            for key, values in table.items():
+                if key not in shown and CONVERT_NAMES <= values.keys():
+                    print(table_row(float(key), *temperature_figures(table, key)), flush=True)
+                    shown.add(key)
+        if not running:
+            break
+        time.sleep(poll)
+    if process.returncode != 0:
+        raise MeasureError(f"{command[0]} stopped with exit status {process.returncode}")
+    if len(shown) < len(TEMPERATURES):
+        raise MeasureError(f"the convert run gave {len(shown)} of {len(TEMPERATURES)} temperatures")
 
 
 # COMMAND LINE
 
 BENCHES = {"convert": convert_figures, "testmode": testmode_figures, "trim": trim_figures}
 USAGE = ("usage: measure.py convert|testmode|trim [LOG]\n"
-         "       measure.py table FOLDER | check-code CODE | check-trim T1 T2")
+         "       measure.py table FOLDER | follow FOLDER COMMAND... | check-code CODE | check-trim T1 T2")
 
 
 def run(argv):
     if len(argv) >= 2 and argv[1] == "table" and len(argv) == 3:
         print_table(argv[2])
+        return
+    if len(argv) >= 4 and argv[1] == "follow":
+        follow(argv[2], argv[3:])
         return
     if len(argv) == 3 and argv[1] == "check-code":
         print(parse_code(argv[2]))

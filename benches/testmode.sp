@@ -1,14 +1,15 @@
-* tustempsar forced-code mode: decisions two codes either side of the ideal code
-.include cells/tustempsar.spice
-* The run stopped on "timestep too small" at clock edges, at a different edge for each corner. A 1 TOhm shunt
-* on every node (at most 3.6 pA), a junction gmin of 1e-11 (7 pA, 0.1 % of a Q2 unit's current), a 1 ns step
-* ceiling and a tight truncation-error bound (trtol=1) carry it through. KLU is the faster solver at this size.
-.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 klu itl4=100 trtol=1
-.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 high=0
-* forced at 0 to 255 gives that one code's decision, as a tester would read it
-.param forced=-1
-.csparam forced={forced}
+* tustempsar forced-code mode: two forced codes in one run, with their currents and decisions
+.include $ROOT/cells/tustempsar.spice
+* XSPICE devices cut trtol to 1 unless xtrtol is given; 7 is ngspice's own default.
+.options method=gear reltol=1e-4 klu xtrtol=7
 .csparam logic_v={vlogic}
+
+* CODES
+* first_N and second_N are the bits of the two codes, set by the bench for each run.
+.param bit7={first_7*vlogic} bit6={first_6*vlogic} bit5={first_5*vlogic} bit4={first_4*vlogic}
+.param bit3={first_3*vlogic} bit2={first_2*vlogic} bit1={first_1*vlogic} bit0={first_0*vlogic}
+.param next7={second_7*vlogic} next6={second_6*vlogic} next5={second_5*vlogic} next4={second_4*vlogic}
+.param next3={second_3*vlogic} next2={second_2*vlogic} next1={second_1*vlogic} next0={second_0*vlogic}
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -24,15 +25,14 @@ vrst rst_source 0 PWL(0 0 0.1u 0 0.101u {vlogic})
 rrst rst_source rst_n 1k
 vmode mode_source 0 {vlogic}
 rmode mode_source test_mode 1k
-* the first run forces 0x00 and then 0xFF; later runs force one code throughout
-vcode7 code7 0 PWL(0 {c7*vlogic} 0.75u {c7*vlogic} 0.751u {(c7+high-c7*high)*vlogic})
-vcode6 code6 0 PWL(0 {c6*vlogic} 0.75u {c6*vlogic} 0.751u {(c6+high-c6*high)*vlogic})
-vcode5 code5 0 PWL(0 {c5*vlogic} 0.75u {c5*vlogic} 0.751u {(c5+high-c5*high)*vlogic})
-vcode4 code4 0 PWL(0 {c4*vlogic} 0.75u {c4*vlogic} 0.751u {(c4+high-c4*high)*vlogic})
-vcode3 code3 0 PWL(0 {c3*vlogic} 0.75u {c3*vlogic} 0.751u {(c3+high-c3*high)*vlogic})
-vcode2 code2 0 PWL(0 {c2*vlogic} 0.75u {c2*vlogic} 0.751u {(c2+high-c2*high)*vlogic})
-vcode1 code1 0 PWL(0 {c1*vlogic} 0.75u {c1*vlogic} 0.751u {(c1+high-c1*high)*vlogic})
-vcode0 code0 0 PWL(0 {c0*vlogic} 0.75u {c0*vlogic} 0.751u {(c0+high-c0*high)*vlogic})
+vcode7 code7 0 PWL(0 {bit7} 0.75u {bit7} 0.751u {next7})
+vcode6 code6 0 PWL(0 {bit6} 0.75u {bit6} 0.751u {next6})
+vcode5 code5 0 PWL(0 {bit5} 0.75u {bit5} 0.751u {next5})
+vcode4 code4 0 PWL(0 {bit4} 0.75u {bit4} 0.751u {next4})
+vcode3 code3 0 PWL(0 {bit3} 0.75u {bit3} 0.751u {next3})
+vcode2 code2 0 PWL(0 {bit2} 0.75u {bit2} 0.751u {next2})
+vcode1 code1 0 PWL(0 {bit1} 0.75u {bit1} 0.751u {next1})
+vcode0 code0 0 PWL(0 {bit0} 0.75u {bit0} 0.751u {next0})
 rcode7 code7 test_code_7 1k
 rcode6 code6 test_code_6 1k
 rcode5 code5 test_code_5 1k
@@ -50,66 +50,24 @@ cloadd decision 0 5f
 
 .control
 set num_threads=1
-if forced >= 0
-  let rest = forced
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    alterparam c$bit = $&level
-  end
-  reset
-  save decision
-  tran 5n 0.96u 0 1n
-  meas tran level find v(decision) at=0.95u
-  echo "testmode forced code $&forced"
-  echo "testmode forced decision $&level"
-  echo "testmode forced vlogic $&logic_v"
-else
-  * Ideal code from the end codes: edge 2 loads 0x00, edge 4 loads 0xFF.
-  alterparam high = 1
-  reset
-  save xcomparator:a#branch xcomparator:b#branch
-  tran 5n 1.2u 0 1n
-  meas tran ia find xcomparator:a#branch at=0.795u
-  meas tran ib_low find xcomparator:b#branch at=0.795u
-  meas tran ib_high find xcomparator:b#branch at=1.195u
-  let ideal = 256*(ia - ib_low)/((ib_high - ib_low)*256/255)
-  let below = floor(ideal) - 2
-  let above = floor(ideal) + 2
-  echo "testmode run i_a $&ia"
-  echo "testmode run i_b_low $&ib_low"
-  echo "testmode run i_b_high $&ib_high"
-  echo "testmode run code_below $&below"
-  echo "testmode run code_above $&above"
-  echo "testmode run vlogic $&logic_v"
-  set code_below = "$&below"
-  set code_above = "$&above"
-  alterparam high = 0
+save xcomparator:a#branch xcomparator:b#branch decision
 
-  * Edge 2 loads the code, edge 3 samples its first decision and edge 4 its second; read after edge 4.
-  let rest = $code_below
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    alterparam c$bit = $&level
-  end
-  reset
-  save decision
-  tran 5n 0.96u 0 1n
-  meas tran level find v(decision) at=0.95u
-  echo "testmode run decision_below $&level"
+* Edge 2 loads the first code; edges 3 and 4 sample its decisions and the reset phase after edge 3 gives
+* its currents. Edge 4 loads the second code, read the same way two cycles later.
+tran 5n 1.36u
+rusage all
 
-  let rest = $code_above
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    alterparam c$bit = $&level
-  end
-  reset
-  save decision
-  tran 5n 0.96u 0 1n
-  meas tran level find v(decision) at=0.95u
-  echo "testmode run decision_above $&level"
-end
+meas tran ia find xcomparator:a#branch at=0.795u
+meas tran ib_first find xcomparator:b#branch at=0.795u
+meas tran ib_second find xcomparator:b#branch at=1.195u
+meas tran decision_first find v(decision) at=0.95u
+meas tran decision_second find v(decision) at=1.35u
+
+echo "testmode run i_a $&ia"
+echo "testmode run i_b_first $&ib_first"
+echo "testmode run i_b_second $&ib_second"
+echo "testmode run decision_first $&decision_first"
+echo "testmode run decision_second $&decision_second"
+echo "testmode run vlogic $&logic_v"
 .endc
 .end

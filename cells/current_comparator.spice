@@ -52,6 +52,7 @@ Xdet_load det bias vss vss sg13_hv_nmos w=2u l=4u ng=4 as=0.34p ad=0.34p ps=2.34
 Xdet_clr det phib vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdetb_p detb det avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xdetb_n detb det vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCdetb detb vss cap_cmim w=1.8u l=1.8u ; 5 fF, without it the solver stalls where det crosses and phi2 falls
 Xlate_p late detb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlate_n late detb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

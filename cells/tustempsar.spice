@@ -20,4 +20,5 @@ xshift0 avdd dvdd vss trial_0 d0 db0 level_shifter
 xshiftphi avdd dvdd vss phi_logic phi phib level_shifter
 
 * LOGIC
+.include sar_logic_cosim.spice
 xlogic dvdd vss clk rst_n test_mode test_code_7 test_code_6 test_code_5 test_code_4 test_code_3 test_code_2 test_code_1 test_code_0 comparison phi_logic trial_7 trial_6 trial_5 trial_4 trial_3 trial_2 trial_1 trial_0 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid decision sar_logic

@@ -200,3 +200,44 @@ def test_command_line_fails_on_a_missing_log(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
                              "trim", str(tmp_path / "absent.log")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# FOLLOWING A RUN
+
+def writer_command(folder, groups, status=0):
+    """A stand-in for signoff that writes the convert lines of one temperature at a time."""
+    script = (f"import os, sys, time\n"
+              f"path = os.path.join({str(folder)!r}, 'spec', 'convert', 'tt', 'run.log')\n"
+              f"os.makedirs(os.path.dirname(path), exist_ok=True)\n"
+              f"for group in {groups!r}:\n"
+              f"    open(path, 'a').write(''.join(line + '\\n' for line in group))\n"
+              f"    time.sleep(0.3)\n"
+              f"sys.exit({status})\n")
+    return [sys.executable, "-c", script]
+
+
+def follow_lines(codes, errors=(0.0, 0.0, 0.0)):
+    lines = convert_lines(codes, errors)
+    return [[line for line in lines if line.split()[1] == key] for key in codes]
+
+
+def test_follow_prints_each_temperature_as_it_ends(tmp_path, capsys):
+    groups = follow_lines({"-20": 28, "27": 122, "80": 228}, errors=(0.3, -0.4, 0.1))
+    measure.follow(str(tmp_path), writer_command(tmp_path, groups), poll=0.05)
+    rows = capsys.readouterr().out.splitlines()
+    assert len(rows) == 4
+    assert rows[1].split() == ["-20", "C", "28", "27.70", "0.30"]
+    assert rows[2].split() == ["27", "C", "122", "122.40", "-0.40"]
+    assert rows[3].split()[:3] == ["80", "C", "228"]
+
+
+def test_follow_fails_when_the_run_fails(tmp_path):
+    groups = follow_lines({"-20": 28, "27": 122, "80": 228})
+    with pytest.raises(measure.MeasureError):
+        measure.follow(str(tmp_path), writer_command(tmp_path, groups, status=1), poll=0.05)
+
+
+def test_follow_fails_on_a_missing_temperature(tmp_path):
+    groups = follow_lines({"-20": 28, "27": 122})
+    with pytest.raises(measure.MeasureError):
+        measure.follow(str(tmp_path), writer_command(tmp_path, groups), poll=0.05)

@@ -1,0 +1,141 @@
+"""Whole-circuit benches, one ngspice process for each transient.
+
+The logic runs in Icarus through d_cosim, and Icarus cannot go back to time zero for a second transient in
+the same process.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import measure
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+TEMPERATURES = ("-20", "27", "80")
+FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                      r"interrupted due to error|unable to open|failed!|no such vector", re.I | re.M)
+
+
+# DECKS
+
+def project_lines(path):
+    """The lines of a project file with $ROOT set and its project includes read in."""
+    with open(path) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = os.path.join(os.path.dirname(path), match[1])
+        if not os.path.exists(name):
+            name = os.path.join(ROOT, match[1])
+        lines.extend(project_lines(name))
+    return lines
+
+
+def write_deck(deck, params, path):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = project_lines(os.path.join(ROOT, deck))
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    text += [f".param {name}={value}" for name, value in params.items()]
+    text += lines[1:]
+    with open(path, "w") as out:
+        out.write("\n".join(text) + "\n")
+
+
+def run_deck(name, deck, params, folder):
+    """Run one transient and return its log; any ngspice error stops the bench."""
+    deck_path = os.path.join(folder, name + ".sp")
+    log_path = os.path.join(folder, name + ".log")
+    write_deck(deck, params, deck_path)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        text = log.read()
+    failure = FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise measure.MeasureError(f"{name}: {reason}; see {log_path}")
+    return text
+
+
+def raw_lines(text, bench, key):
+    """The bench's echoed lines of one run, keyed by key instead of run."""
+    return [f"{bench} {key} {line.split(None, 2)[2]}" for line in text.splitlines()
+            if line.startswith(f"{bench} run ")]
+
+
+def append_log(folder, lines):
+    with open(os.path.join(folder, "run.log"), "a") as log:
+        log.write("".join(line + "\n" for line in lines))
+
+
+# CONVERT
+
+def convert(folder):
+    lines = []
+    for temperature in TEMPERATURES:
+        text = run_deck(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature}, folder)
+        found = raw_lines(text, "convert", temperature)
+        append_log(folder, found)
+        lines += found
+    return measure.convert_figures(measure.read_raw(lines, "convert"))
+
+
+# TESTMODE
+
+def code_bits(prefix, code):
+    return {f"{prefix}_{bit}": (code >> bit) & 1 for bit in range(8)}
+
+
+def forced_pair(folder, name, first, second):
+    text = run_deck(name, "benches/testmode.sp", {**code_bits("first", first), **code_bits("second", second)}, folder)
+    found = raw_lines(text, "testmode", name)
+    append_log(folder, found)
+    return measure.read_raw(found, "testmode")[name]
+
+
+def testmode(folder, forced=None):
+    if forced is not None:
+        values = forced_pair(folder, "forced", forced, forced)
+        table = {"forced": {"code": forced, "decision": values["decision_second"], "vlogic": values["vlogic"]}}
+        return measure.testmode_figures(table)
+    ends = forced_pair(folder, "ends", 0x00, 0xFF)
+    ideal = measure.ideal_code(measure.port_current(ends["i_a"]), measure.port_current(ends["i_b_first"]),
+                               measure.port_current(ends["i_b_second"]))
+    below = min(max(math.floor(ideal) - 2, 0), 255)
+    above = min(max(math.floor(ideal) + 2, 0), 255)
+    steps = forced_pair(folder, "steps", below, above)
+    table = {"run": {"i_a": ends["i_a"], "i_b_low": ends["i_b_first"], "i_b_high": ends["i_b_second"],
+                     "code_below": below, "code_above": above, "vlogic": steps["vlogic"],
+                     "decision_below": steps["decision_first"], "decision_above": steps["decision_second"]}}
+    return measure.testmode_figures(table)
+
+
+# COMMAND LINE
+
+def main(argv):
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        if argv[1:] == ["convert"]:
+            figures = convert(folder)
+        elif argv[1:] == ["testmode"]:
+            forced = os.environ.get("SIGNOFF_FORCED")
+            figures = testmode(folder, None if forced is None else measure.parse_code(str(round(float(forced)))))
+        else:
+            raise measure.MeasureError("usage: whole_circuit.py convert|testmode")
+    except KeyError as missing:
+        sys.exit(f"whole_circuit.py: {missing} is not set; signoff runs this bench")
+    except (OSError, measure.MeasureError) as error:
+        sys.exit(f"whole_circuit.py: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
