@@ -58,15 +58,23 @@ Time of each bench at tt in that run, one ngspice thread each, with the eight co
 | supply | core and mirrors, DC sweep of avdd | 3 s |
 | loop | two cores, AC | 2 s |
 
-One whole conversion therefore takes about 6.6 min of CPU time, above its budget of 4 min. signoff/pending
-lists it with the rows and parts that are open.
+Since that run the logic is co-simulated in Icarus and the comparator's phi2 detector no longer stalls the time
+step (doc/failures has the case), so the whole-circuit decks run without trtol=1 and the 1 ns step ceiling.
+Single `signoff sim ... -j 1` runs of the schematic, on the same shared machine, then took:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| convert, three temperatures | 3.1 min | 3.4 min | 3.4 min |
+| testmode, two runs of 7 cycles | 0.8 min | 0.9 min | 1.1 min |
+
+A whole conversion therefore takes about 0.6 min of CPU time, inside its budget of 4 min.
 
 ## Use
 
 Two commands do the whole set-up on a fresh machine with the tools below:
 
 ```
-make typ     # the whole converter at typical, each code beside its ideal code (about 30 min)
+make typ     # the whole converter at typical, each code beside its ideal code (about 4 min)
 make test    # the project's own tests, then signoff run signoff/tustempsar.toml (what CI runs)
 ```
 
@@ -95,10 +103,17 @@ built the verdict is SIGNOFF OPEN, and signoff/pending lists what is open, each 
 | current_dac | PMOS cascode unit cells, 4 MSB and 4 LSB split through a 4:1 mirror, and a 480 LSB offset branch |
 | current_comparator | reset-then-latch current comparator with a half-LSB sink on A and its dummy on B, phi2 made inside from the bias |
 | level_shifter | cross-coupled 1.2 to 3.3 V shifter, nine copies (d7 to d0 and phi) |
-| sar_logic | SystemVerilog (rtl/sar_logic.sv), synthesised by Yosys onto sg13g2_stdcell; the benches simulate its gate netlist as the kit's transistors |
+| sar_logic | SystemVerilog (rtl/sar_logic.sv), synthesised by Yosys onto sg13g2_stdcell; the whole-circuit benches run its gate netlist in Icarus (cells/sar_logic_cosim.spice) |
 
 cells/tustempsar.spice wires the blocks and the logic. It is flat, because ngspice's `.probe` reaches only
 top-level instances and the benches read the comparator's input currents at its ports.
+
+The whole-circuit benches co-simulate the logic with ngspice's d_cosim. The synthesised gate netlist and the
+kit's cell models run in Icarus (build/sar_logic.vvp, built by make), while every analog block, the level
+shifters among them, stays transistors. The bridges switch at half the corner's dvdd, each input carries the
+gate capacitance of the netlist's pins, and each output is a ramp of the kit's unloaded edge behind 2.5 kOhm,
+so the load shapes the edge. Icarus cannot restart in one ngspice process, so benches/whole_circuit.py runs
+each transient in a process of its own.
 
 A conversion is ten clock cycles. The rising edge loads the trial code and the comparator resets while the DAC
 settles, phi rises on the falling edge and the latch decides. Cycle 0 settles 0x80, cycles 1 to 8 decide bits
@@ -129,4 +144,5 @@ note for each design failure met, with its cause and fix.
 | tests/ | pytest tests, test cases and planted faults |
 | doc/ | design review and design-failure notes |
 
-build/ holds what make generates (the gate netlist of sar_logic among it) and is never committed.
+build/ holds what make generates (the gate netlist of sar_logic and its Icarus build among it) and is never
+committed.

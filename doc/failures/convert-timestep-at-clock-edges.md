@@ -3,28 +3,45 @@
 ## What failed
 The whole-circuit runs stopped with "Timestep too small" within a nanosecond of a clock, reset or phi edge,
 and printed no figure. The first run stopped at 100.57 ns, when rst_n rose, at tt and -20 C. Later runs stopped
-at other edges for other corners and temperatures (0.2003 us fast 27 C, 1.018 us fast -20 C, 0.835 us slow in
-forced-code mode, among others), and each change of a block moved the failure to another edge. The node named
-changed from run to run: the comparator's bias, the core's ref and c1 nodes, a DAC switch gate, Q1's first unit.
+at other edges for other corners and temperatures, and each change of a block moved the failure to another edge.
+The element named changed from run to run: the comparator's bias, the core's ref and c1 nodes, a DAC switch gate,
+Q1's first unit. The first cut carried the decks through with `trtol=1`, a 1 ns step ceiling, a 1 TOhm shunt on
+every node and a junction gmin of 1e-11, at about 75 % more CPU time.
 
 ## Cause
-Not isolated. Newton's iterations fail at every step size at those instants, which points at the edge itself
-and not at one node: a bypass capacitor of 1 pF on bias or on ref in the bench changed nothing. The likely
-reason is a nearly singular Jacobian while the logic, the level shifters and the comparator's latches switch
-together and the analog nodes beside them carry tens of nanoamps.
+The step control entered the comparator's phi2 delay detector with steps of 1 to 3 ns. As the ramp falls, det
+rises through the threshold of the inverter behind it, and that inverter's output, detb, carried only the gate
+and junction capacitance of two small devices. From the last accepted point Newton did not converge at any step
+that ngspice tried, down to 6e-21 s. The element named in the message is the one whose convergence test failed
+last, not the node that set the step. With the present blocks it was Q1's or Q3's first unit, or the decision
+node. Every failure of the present blocks sat where phi2 falls; the early failures at rst_n and clock edges were
+met with earlier versions of the blocks and were not run again.
+
+Each run below is one temperature of the convert deck with the logic co-simulated, ngspice's default
+truncation-error tolerance (`xtrtol=7`) and no step ceiling, so a failure shows within seconds. Every failure
+sat 17 to 33 ns after phi rose, where phi2 falls at that corner.
+
+| change, on top of the first cut's shunt and gmin | tt 27 C | other cases |
+|---|---|---|
+| none | stops at 424 ns | tt -20 C at 824 ns, slow 27 C at 2.43 us, fast -20 C at 218 ns; five of nine pass |
+| 1 GOhm on each of the 15 nodes of the dummy stack on B | stops at 223 ns | |
+| 1 GOhm on da and db | stops at 424 ns | |
+| dummy stack removed, or dump switches and diodes removed | stop at 2.02 us | |
+| comparator on its own ideal bias | stops at 421 ns | |
+| comparator replaced by resistive loads | passes | |
+| core replaced by ideal output currents | passes | |
+| 5 fF on det, or on late | stop at 227 and 424 ns | |
+| 5 fF on det, detb and late | passes | |
+| 5 fF on detb alone | passes | all nine corner and temperature cases pass |
+| 5 fF MIM on detb, shunt and gmin removed | passes | the four failing cases pass |
+
+The runs rule out the nodes with no DC path that were suspected (the dummy stack, da and db). The DAC's dump
+node at 0xFF was not the cause either, because the failures above come at code 0x80 and during conversions. A
+looser abstol (1e-10) or backward Euler also carried the run through, but they hide the problem and cost
+accuracy or three times the CPU time.
 
 ## Fix
-The decks now set, with the failing cases of the fast and slow corners rerun after each change:
-
-| option | effect |
-|---|---|
-| `method=gear` | damps the latch edges |
-| `rshunt=1e12` | 1 TOhm from every node to ground, at most 3.6 pA |
-| `gmin=1e-11` | junction conductance, 7 pA at 0.7 V, 0.1 % of a Q2 unit's current |
-| `itl4=100`, step ceiling 1 ns | more iterations and a shorter step at each time point |
-| `trtol=1` | a tighter truncation-error bound, so the step entering an edge is small |
-| `klu` | the faster sparse solver at this size |
-
-Only `trtol=1` cured every failing case tried, at a cost of about 75 % more CPU time. Removing the shunt, a looser
-reltol, more iterations (itl4=500) or trapezoidal integration each left at least one case failing. A 0.1 ns
-step ceiling also passed, but took three times as long.
+detb gets a 5 fF MIM capacitor (cap_cmim, 1.8 x 1.8 um) in current_comparator. It lengthens the delay from phi
+to phi2 by 0.17 ns (25.15 to 25.32 ns at tt and 27 C). The decks now run with
+`method=gear reltol=1e-4 klu xtrtol=7`, without trtol=1, the step ceiling, the shunt or the larger gmin.
+`xtrtol=7` is needed because XSPICE devices otherwise drop trtol to 1.
