@@ -131,7 +131,7 @@ def main(argv):
             raise measure.MeasureError("usage: whole_circuit.py convert|testmode")
     except KeyError as missing:
         sys.exit(f"whole_circuit.py: {missing} is not set; signoff runs this bench")
-    except (OSError, measure.MeasureError) as error:
+    except (OSError, ValueError, measure.MeasureError) as error:
         sys.exit(f"whole_circuit.py: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
