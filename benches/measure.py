@@ -9,6 +9,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 import time
 
 TEMPERATURES = {"cold": -20.0, "room": 27.0, "hot": 80.0}
@@ -237,8 +238,12 @@ def print_table(folder):
 
 
 def follow(folder, command, poll=5.0):
-    """Run command and print each temperature of its convert run.log as soon as it is complete."""
-    process = subprocess.Popen(command)
+    """Run command and print each temperature of its convert run.log as soon as it is complete.
+
+    The command's own output is held back until it ends, so that it does not break into the table.
+    """
+    output = tempfile.TemporaryFile(mode="w+")
+    process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
     shown = set()
     print(TABLE_HEADER, flush=True)
     while True:
@@ -255,6 +260,8 @@ def follow(folder, command, poll=5.0):
         if not running:
             break
         time.sleep(poll)
+    output.seek(0)
+    print(output.read(), end="", flush=True)
     if process.returncode != 0:
         raise MeasureError(f"{command[0]} stopped with exit status {process.returncode}")
     if len(shown) < len(TEMPERATURES):
