@@ -45,3 +45,13 @@ detb gets a 5 fF MIM capacitor (cap_cmim, 1.8 x 1.8 um) in current_comparator. I
 to phi2 by 0.17 ns (25.15 to 25.32 ns at tt and 27 C). The decks now run with
 `method=gear reltol=1e-4 klu xtrtol=7`, without trtol=1, the step ceiling, the shunt or the larger gmin.
 `xtrtol=7` is needed because XSPICE devices otherwise drop trtol to 1.
+
+## With the logic as transistors
+The benches now co-simulate the logic, but the convert deck was also run at tt with the gate netlist as the kit's
+transistors, the detb capacitor in, and neither trtol=1 nor the step ceiling. With the first cut's shunt and
+gmin, -20 and 27 C converted (codes 29 and 123) and 80 C stopped at 100.58 ns. Without them, 27 and 80 C
+converted (codes 123 and 229) and -20 C stopped at 100.57 ns. Both stops are at the rise of rst_n, where no
+comparator edge falls. In a one-temperature rerun of the -20 C case, 1 TOhm on the internal stack nodes of every
+sg13g2_dfrbpq_1 removed the stop, and either half of those nodes was enough, so nodes inside the flip-flops that
+float while RESET_B is low are involved. The cause of this stop is still open. We did not take it further,
+because no bench runs the logic as transistors now.
