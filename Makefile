@@ -66,7 +66,9 @@ trim: logic
 
 testmode: logic
 	@$(PYTHON) benches/measure.py check-code "$(CODE)"
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") --out build/testmode
+	@# A forced run prints no decision step, so signoff calls that row unmeasured; the decision itself must show.
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") --out build/testmode | tee build/testmode.log
+	@grep -q "decision=[01]" build/testmode.log || { echo "make testmode: no decision was measured" >&2; exit 1; }
 
 core: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml
