@@ -118,23 +118,50 @@ def testmode_figures(table):
 
 # TRIM
 
-def sar_code(i_a, i_b_zero, weights, lsb):
-    """Code of an ideal comparator with the +0.5 LSB threshold, walking the measured bit weights."""
+def sar_code(i_a, i_b_zero, weights, lsb, threshold=0.5):
+    """Code of a comparator that decides for A when I_A + threshold*LSB > I_B, walking the measured bit weights."""
     code = 0
     for bit in range(7, -1, -1):
         trial = code | (1 << bit)
         i_b = i_b_zero + sum(weights[b] for b in range(8) if trial & (1 << b))
-        if i_a + 0.5 * lsb > i_b:
+        if i_a + threshold * lsb > i_b:
             code = trial
     return code
+
+
+def sunk_current(value):
+    """A current that the mirrors sink reads positive at their own ports."""
+    if value <= 0:
+        raise MeasureError(f"current {value:.4g} A does not flow into the mirrors")
+    return value
+
+
+def read_thresholds(table):
+    """Comparator thresholds in LSB, keyed by the temperature of their search."""
+    return {float(key): need(table, key, "threshold_lsb") for key in table}
+
+
+def interpolate_threshold(thresholds, temperature):
+    """Threshold at temperature, linear between the two searched temperatures that bracket it."""
+    known = sorted(thresholds)
+    if len(known) < 2:
+        raise MeasureError(f"thresholds at {len(known)} temperatures; interpolation needs two")
+    if not known[0] <= temperature <= known[-1]:
+        raise MeasureError(f"no threshold search brackets {temperature:g} C "
+                           f"(searched {known[0]:g} to {known[-1]:g} C)")
+    for lower, upper in zip(known, known[1:]):
+        if lower <= temperature <= upper:
+            weight = (temperature - lower) / (upper - lower)
+            return thresholds[lower] + weight * (thresholds[upper] - thresholds[lower])
+    raise MeasureError(f"no threshold at {temperature:g} C")
 
 
 def trim_errors(points, first, second):
     """Residual error in C after a two-point trim at temperatures first and second.
 
     points maps temperature to (code, ideal): the converter's code and the unquantised ideal code. The
-    rounding of an ideal quantiser is taken out, so what remains is the error of the transfer, clipping and
-    bit weights included.
+    rounding of an ideal quantiser is taken out, so what remains is the error of the transfer, clipping,
+    bit weights and the comparator's threshold included.
     """
     if first == second:
         raise MeasureError("the two trim temperatures must differ")
@@ -148,8 +175,8 @@ def trim_errors(points, first, second):
     return {t: first + (value - clean[first]) / slope - t for t, value in clean.items()}
 
 
-def trim_points(table):
-    """Code and ideal code at each temperature of the trim sweep."""
+def trim_points(table, thresholds):
+    """Code, ideal code and threshold at each temperature of the trim sweep."""
     points = {}
     for key in table:
         temperature = float(key)
@@ -158,19 +185,56 @@ def trim_points(table):
         i_b_full = port_current(need(table, key, "i_b_255"))
         weights = [port_current(need(table, key, f"i_b_bit{bit}")) - i_b_zero for bit in range(8)]
         lsb = full_scale(i_b_zero, i_b_full) / 256.0
-        code = sar_code(i_a, i_b_zero, weights, lsb)
-        points[temperature] = (code, ideal_code(i_a, i_b_zero, i_b_full))
+        threshold = interpolate_threshold(thresholds, temperature)
+        code = sar_code(i_a, i_b_zero, weights, lsb, threshold)
+        points[temperature] = (code, ideal_code(i_a, i_b_zero, i_b_full), threshold)
     return points
 
 
-def trim_figures(table, first=0.0, second=60.0):
-    points = trim_points(table)
+def block_ratios(table, key):
+    """Current ratio of each block of the signal path at one temperature, from the port currents at code 0."""
+    i_ptat = port_current(need(table, key, "i_ptat"))
+    i_ref = port_current(need(table, key, "i_ref"))
+    i_a = port_current(need(table, key, "i_a"))
+    i_b_zero = port_current(need(table, key, "i_b_0"))
+    i_dacref = sunk_current(need(table, key, "i_dacref"))
+    i_dac_zero = sunk_current(need(table, key, "i_dac_0"))
+    i_dac_full = sunk_current(need(table, key, "i_dac_255"))
+    return {"core": i_ptat / i_ref, "mirror_a": i_a / i_ptat, "mirror_b": i_b_zero / i_dac_zero,
+            "dacref": i_dacref / i_ref, "offset": i_dac_zero / i_dacref,
+            "full_scale": full_scale(i_dac_zero, i_dac_full) / i_dacref}
+
+
+def trim_key(table, temperature):
+    for key in table:
+        if float(key) == temperature:
+            return key
+    raise MeasureError(f"no trim values at {temperature:g} C")
+
+
+def trim_figures(table, thresholds, first=0.0, second=60.0):
+    points = trim_points(table, thresholds)
     if len(points) < 3:
         raise MeasureError(f"only {len(points)} temperatures in the trim sweep")
-    errors = trim_errors(points, first, second)
-    codes = [code for code, _ in points.values()]
-    return {"error_c": max(abs(e) for e in errors.values()),
-            "code_min": min(codes), "code_max": max(codes)}
+    errors = trim_errors({t: (code, ideal) for t, (code, ideal, _) in points.items()}, first, second)
+    codes = [code for code, _, _ in points.values()]
+    figures = {"error_c": max(abs(e) for e in errors.values()),
+               "code_min": min(codes), "code_max": max(codes)}
+
+    # unclipped codes with the comparator's offset from +0.5 LSB
+    for label in ("cold", "hot"):
+        temperature = TEMPERATURES[label]
+        if temperature not in points:
+            raise MeasureError(f"no code at {temperature:g} C")
+        _, ideal, threshold = points[temperature]
+        figures[f"spread_code_{label}"] = ideal + threshold - 0.5
+        figures[f"offset_{label}_lsb"] = threshold - 0.5
+
+    for label in ("cold", "hot"):
+        ratios = block_ratios(table, trim_key(table, TEMPERATURES[label]))
+        for block, ratio in ratios.items():
+            figures[f"ratio_{block}_{label}"] = ratio
+    return figures
 
 
 # ARGUMENTS OF THE MAKE TARGETS
@@ -243,7 +307,11 @@ def run(argv):
         raise MeasureError(f"no {bench} lines in {path}")
     if bench == "trim":
         points = read_raw(lines, "trimpoints")
-        figures = trim_figures(table, need(points, "grid", "first"), need(points, "grid", "second"))
+        thresholds = read_raw(lines, "trimthreshold")
+        if not thresholds:
+            raise MeasureError(f"no comparator threshold in {path}")
+        figures = trim_figures(table, read_thresholds(thresholds),
+                               need(points, "grid", "first"), need(points, "grid", "second"))
     else:
         figures = BENCHES[bench](table)
     for name, value in figures.items():

@@ -1,27 +1,35 @@
-* tustempsar trim: core, mirrors and DAC in DC, each DAC bit read alone
+* tustempsar trim: signal path and comparator, DAC bit weights in DC, then the comparator's threshold by search
 .param b7=0 b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .param trim_first=0 trim_second=60
+.param search_ohm=1e15
 .csparam trim_first={trim_first}
 .csparam trim_second={trim_second}
+.csparam logic_v={vlogic}
+.csparam search_r=10e6
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vlogic}
 vvss vss 0 0
 
-* SIGNAL PATH
+* SIGNAL PATH AND COMPARATOR
 xcore avdd vss ptat ref bias bipolar_core
 xmirrors avdd vss ptat ref dac ina inb dacref interface_mirrors
 xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 dac current_dac
+xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
+cdecision comparison 0 5f
 
-* COMPARATOR INPUT IN RESET
-* While the DAC settles, the comparator's reset switch joins a and b and both currents flow into its
-* p-latch pair, which then acts as two diodes on avdd. The latch pair and the reset switch stand in for
-* the comparator here: its latches have no DC solution of their own and stall the sweep. The half-LSB
-* sink and the bias diode load the core's bias output as in the comparator.
-xload_a ina ina avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload_b inb inb avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-rreset ina inb 20k
-xload_bias bias bias vss vss sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u
+* PHI THROUGH ITS LEVEL SHIFTER
+* Low in DC, so the comparator sits in reset as it does while the DAC settles. In the search it rises
+* every 200 ns from 20 ns on, as the clock's falling edges do in a conversion.
+vphi phi_source 0 PULSE(0 {vlogic} 20n 1n 1n 99n 200n)
+rphi phi_source phi_logic 1k
+xshiftphi avdd dvdd vss phi_logic phi phib level_shifter
+
+* SEARCH CURRENT INTO THE B MIRROR INPUT
+* Open (1 POhm) during the DC sweeps; 10 MOhm from a set level during the search.
+vsearch search_source 0 0
+rsearch search_source dac {search_ohm}
 
 * DAC CODE
 vd7 d7 0 {b7*vdd}
@@ -42,15 +50,30 @@ vd0 d0 0 {b0*vdd}
 vdb0 db0 0 {(1-b0)*vdd}
 
 * Some mismatch seeds find no operating point without a shunt; 1 TOhm on every node leaks at most 3.6 pA.
-.options rshunt=1e12
-.probe i(xmirrors:6) i(xmirrors:7)
-* The mirrors sink these currents; the deck prints them negated, as read at the comparator's ports.
+.options method=gear rshunt=1e12 gmin=1e-11 noinit
+.probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:5) i(xmirrors:8)
+* The comparator sources its input currents, so .probe reads them negative; the figures negate them.
 
 .control
 set num_threads=1
 echo "trimpoints grid first $&trim_first"
 echo "trimpoints grid second $&trim_second"
 
+* Search temperatures and what the search needs of each, kept in the constant plot across the sweeps.
+setplot const
+let search_temperatures = vector(2)
+let search_temperatures[0] = -20
+let search_temperatures[1] = 80
+let steps = vector(2)
+let steps[0] = 9
+let steps[1] = 7
+let search_ia = vector(2)
+let search_ib0 = vector(2)
+let search_ib255 = vector(2)
+let search_vdac0 = vector(2)
+let search_vdac255 = vector(2)
+
+* DAC WEIGHTS
 * Code 0, each bit alone, then code 255: the figures walk a SAR over these weights.
 foreach code 0 1 2 4 8 16 32 64 128 255
   let rest = $code
@@ -74,19 +97,132 @@ foreach code 0 1 2 4 8 16 32 64 128 255
     end
   end
 
-  let count = length(xmirrors:b#branch)
+  let count = length(xcomparator:b#branch)
   let index = 0
   while index < count
     let temperature = -20 + 5*index
-    let current = -xmirrors:b#branch[index]
+    let current = xcomparator:b#branch[index]
     echo "trim $&temperature $name $&current"
     if $code = 0
-      let current = -xmirrors:a#branch[index]
+      let current = xcomparator:a#branch[index]
       echo "trim $&temperature i_a $&current"
+      let current = xcore:ptat#branch[index]
+      echo "trim $&temperature i_ptat $&current"
+      let current = xcore:ref#branch[index]
+      echo "trim $&temperature i_ref $&current"
+      let current = xmirrors:dacref#branch[index]
+      echo "trim $&temperature i_dacref $&current"
+      let current = xmirrors:dac#branch[index]
+      echo "trim $&temperature i_dac_0 $&current"
+    end
+    if $code = 255
+      let current = xmirrors:dac#branch[index]
+      echo "trim $&temperature i_dac_255 $&current"
     end
     let index = index + 1
   end
+
+  let place = 0
+  while place < 2
+    let index = (const.search_temperatures[place] + 20)/5
+    if $code = 0
+      let const.search_ia[place] = -xcomparator:a#branch[index]
+      let const.search_ib0[place] = -xcomparator:b#branch[index]
+      let const.search_vdac0[place] = v(dac)[index]
+    end
+    if $code = 255
+      let const.search_ib255[place] = -xcomparator:b#branch[index]
+      let const.search_vdac255[place] = v(dac)[index]
+    end
+    let place = place + 1
+  end
   destroy all
+end
+
+* THRESHOLD SEARCH
+* At each search temperature the DAC holds the code just below the ideal code, and the search current into
+* the B mirror input sets I_B - I_A for each comparison of one transient. The run stops before each fall of
+* phi, reads the decision and moves the search current for the next comparison: a bisection over +/-16 LSB
+* at the first temperature and over 8 LSB about that result at the second. The threshold is the mean of the
+* two closest opposite decisions, with I_A and I_B read at the comparator's ports in reset, 2 ns before phi rises.
+alterparam search_ohm = $&search_r
+let centre = 0
+let width = 16
+let place = 0
+while place < 2
+  let temperature = search_temperatures[place]
+  let lsb = (search_ib255[place] - search_ib0[place])/255
+  let ideal = (search_ia[place] - search_ib0[place])/lsb
+  let code = floor(ideal)
+  if code < 0
+    let code = 0
+  end
+  if code > 255
+    let code = 255
+  end
+  let rest = code
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    alterparam b$bit = $&level
+  end
+  let vdac = search_vdac0[place] + (search_vdac255[place] - search_vdac0[place])*code/255
+  reset
+  option temp=$&temperature
+
+  let low = centre - width
+  let high = centre + width
+  let found_low = 0
+  let found_high = 0
+  let middle = (low + high)/2
+  let level = vdac + (middle + ideal - code)*lsb*search_r
+  alter vsearch dc = $&level
+  let rise = 20n
+  let stop_at = rise + 97n
+  stop when time > $&stop_at
+  tran 0.5n 3u 0 1n
+  let step = 0
+  while step < steps[place]
+    let before = time lt (rise - 2n)
+    let index = mean(before)*length(before) - 1
+    let ia = xcomparator:a#branch[index]
+    let ib = xcomparator:b#branch[index]
+    let count = length(time)
+    let decided = v(comparison)[count - 1]
+    let difference = (ia - ib)/lsb
+    if decided > logic_v/2
+      let low = middle
+      let difference_low = difference
+      let found_low = 1
+    else
+      let high = middle
+      let difference_high = difference
+      let found_high = 1
+    end
+    let step = step + 1
+    if step < steps[place]
+      let middle = (low + high)/2
+      let level = vdac + (middle + ideal - code)*lsb*search_r
+      alter vsearch dc = $&level
+      let rise = rise + 200n
+      let stop_at = rise + 97n
+      delete all
+      stop when time > $&stop_at
+      resume
+    end
+  end
+  delete all
+  rusage time
+  if found_low * found_high > 0
+    let threshold = (difference_low + difference_high)/2
+    echo "trimthreshold $&temperature threshold_lsb $&threshold"
+    let const.centre[0] = threshold
+    let const.width[0] = 4
+  else
+    echo "threshold search at $&temperature C found no change of decision"
+  end
+  destroy all
+  let place = place + 1
 end
 .endc
 .end
