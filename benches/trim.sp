@@ -50,7 +50,9 @@ vd0 d0 0 {b0*vdd}
 vdb0 db0 0 {(1-b0)*vdd}
 
 * Some mismatch seeds find no operating point without a shunt; 1 TOhm on every node leaks at most 3.6 pA.
-.options method=gear rshunt=1e12 gmin=1e-11 noinit
+* Some seeds stop on "timestep too small" in the core at phi2's edge; trtol=1 carries them through, as in the
+* convert deck.
+.options method=gear rshunt=1e12 gmin=1e-11 noinit trtol=1
 .probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:5) i(xmirrors:8)
 * The comparator sources its input currents, so .probe reads them negative; the figures negate them.
 
@@ -64,9 +66,6 @@ setplot const
 let search_temperatures = vector(2)
 let search_temperatures[0] = -20
 let search_temperatures[1] = 80
-let steps = vector(2)
-let steps[0] = 9
-let steps[1] = 7
 let search_ia = vector(2)
 let search_ib0 = vector(2)
 let search_ib255 = vector(2)
@@ -142,12 +141,12 @@ end
 * THRESHOLD SEARCH
 * At each search temperature the DAC holds the code just below the ideal code, and the search current into
 * the B mirror input sets I_B - I_A for each comparison of one transient. The run stops before each fall of
-* phi, reads the decision and moves the search current for the next comparison: a bisection over +/-16 LSB
-* at the first temperature and over 8 LSB about that result at the second. The threshold is the mean of the
-* two closest opposite decisions, with I_A and I_B read at the comparator's ports in reset, 2 ns before phi rises.
+* phi, reads the decision and moves the search current for the next comparison. The search steps out from
+* its start with doubling steps until the decision changes, then bisects to 1/8 LSB. The threshold is the
+* mean of the two closest opposite decisions, with I_A and I_B read at the comparator's ports in reset,
+* 2 ns before phi rises. The hot search starts from the cold threshold.
 alterparam search_ohm = $&search_r
-let centre = 0
-let width = 16
+let start = 0.5
 let place = 0
 while place < 2
   let temperature = search_temperatures[place]
@@ -170,39 +169,57 @@ while place < 2
   reset
   option temp=$&temperature
 
-  let low = centre - width
-  let high = centre + width
+  let trial = start
+  let stride = 1
   let found_low = 0
   let found_high = 0
-  let middle = (low + high)/2
-  let level = vdac + (middle + ideal - code)*lsb*search_r
+  let low = 0
+  let high = 0
+  let level = vdac + (trial + ideal - code)*lsb*search_r
   alter vsearch dc = $&level
   let rise = 20n
   let stop_at = rise + 97n
   stop when time > $&stop_at
-  tran 0.5n 3u 0 1n
-  let step = 0
-  while step < steps[place]
+  tran 0.5n 4.2u 0 1n
+  let comparisons = 0
+  let searching = 1
+  while searching > 0
     let before = time lt (rise - 2n)
     let index = mean(before)*length(before) - 1
     let ia = xcomparator:a#branch[index]
     let ib = xcomparator:b#branch[index]
-    let count = length(time)
-    let decided = v(comparison)[count - 1]
+    let decided = v(comparison)[length(time) - 1]
     let difference = (ia - ib)/lsb
     if decided > logic_v/2
-      let low = middle
+      let low = trial
       let difference_low = difference
       let found_low = 1
     else
-      let high = middle
+      let high = trial
       let difference_high = difference
       let found_high = 1
     end
-    let step = step + 1
-    if step < steps[place]
-      let middle = (low + high)/2
-      let level = vdac + (middle + ideal - code)*lsb*search_r
+    let comparisons = comparisons + 1
+
+    if found_low * found_high > 0
+      let trial = (low + high)/2
+      if high - low < 0.126
+        let searching = 0
+      end
+    else
+      if found_low > 0
+        let trial = low + stride
+      else
+        let trial = high - stride
+      end
+      let stride = 2*stride
+    end
+    if comparisons > 19
+      let searching = 0
+    end
+
+    if searching > 0
+      let level = vdac + (trial + ideal - code)*lsb*search_r
       alter vsearch dc = $&level
       let rise = rise + 200n
       let stop_at = rise + 97n
@@ -212,12 +229,11 @@ while place < 2
     end
   end
   delete all
-  rusage time
   if found_low * found_high > 0
     let threshold = (difference_low + difference_high)/2
     echo "trimthreshold $&temperature threshold_lsb $&threshold"
-    let const.centre[0] = threshold
-    let const.width[0] = 4
+    echo "trimthreshold $&temperature comparisons $&comparisons"
+    let const.start[0] = threshold
   else
     echo "threshold search at $&temperature C found no change of decision"
   end

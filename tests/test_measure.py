@@ -115,26 +115,48 @@ def test_testmode_codes_that_miss_the_ideal_fail():
 
 # TRIM
 
-def trim_table(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
+THRESHOLDS = {-20.0: 0.5, 80.0: 0.5}
+
+
+def trim_lines(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
     """Codes rise slope codes per C from offset_code at 0 C; the MSB weight may be off."""
     lines = []
     i_b_zero = 1.594e-6
     for temperature in range(-20, 85, 5):
         ideal = offset_code + slope * temperature + curvature * (temperature - 30) ** 2
-        lines.append(f"trim {temperature} i_a {-(i_b_zero + ideal * LSB)!r}")
+        i_a = i_b_zero + ideal * LSB
+        lines.append(f"trim {temperature} i_a {-i_a!r}")
         lines.append(f"trim {temperature} i_b_0 {-i_b_zero!r}")
         for bit in range(8):
             weight = msb_weight if bit == 7 else float(1 << bit)
             lines.append(f"trim {temperature} i_b_bit{bit} {-(i_b_zero + weight * LSB)!r}")
         total = msb_weight + 127.0
         lines.append(f"trim {temperature} i_b_255 {-(i_b_zero + total * LSB)!r}")
-    return measure.read_raw(lines, "trim")
+        # core 1.0 uA reference, dacref a quarter of it, unit mirrors
+        lines.append(f"trim {temperature} i_ptat {-i_a!r}")
+        lines.append(f"trim {temperature} i_ref {-1.0e-6!r}")
+        lines.append(f"trim {temperature} i_dacref {0.25e-6!r}")
+        lines.append(f"trim {temperature} i_dac_0 {i_b_zero!r}")
+        lines.append(f"trim {temperature} i_dac_255 {i_b_zero + total * LSB!r}")
+    return lines
+
+
+def trim_table(**shape):
+    return measure.read_raw(trim_lines(**shape), "trim")
 
 
 def test_sar_code_rounds_with_ideal_weights():
     weights = [(1 << bit) * LSB for bit in range(8)]
     for value in (0.2, 27.6, 127.7, 128.2, 254.4):
         assert measure.sar_code(value * LSB, 0.0, weights, LSB) == math.floor(value + 0.5)
+
+
+def test_sar_code_follows_the_threshold_in_sign():
+    # a higher threshold favours A, so the code rises
+    weights = [(1 << bit) * LSB for bit in range(8)]
+    assert measure.sar_code(27.6 * LSB, 0.0, weights, LSB, 1.5) == 29
+    assert measure.sar_code(27.6 * LSB, 0.0, weights, LSB, -0.5) == 27
+    assert measure.sar_code(27.6 * LSB, 0.0, weights, LSB, 0.3) == 27
 
 
 def test_sar_code_clips_at_both_ends():
@@ -144,28 +166,124 @@ def test_sar_code_clips_at_both_ends():
 
 
 def test_trim_of_a_linear_converter_leaves_nothing():
-    assert measure.trim_figures(trim_table())["error_c"] == pytest.approx(0.0, abs=1e-6)
+    assert measure.trim_figures(trim_table(), THRESHOLDS)["error_c"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_trim_sees_a_light_msb():
     # 3 % light MSB: codes 125 to 127 go missing near 30 C
-    assert measure.trim_figures(trim_table(msb_weight=124.2))["error_c"] > 0.5
+    assert measure.trim_figures(trim_table(msb_weight=124.2), THRESHOLDS)["error_c"] > 0.5
 
 
 def test_trim_sees_clipping():
     # the cold end falls below code 0
-    assert measure.trim_figures(trim_table(offset_code=30.0))["error_c"] > 4.0
+    assert measure.trim_figures(trim_table(offset_code=30.0), THRESHOLDS)["error_c"] > 4.0
+
+
+def test_trim_sees_clipping_caused_by_the_offset():
+    # ideal code 2 at -20 C: clean with the nominal threshold, clipped by a -4 LSB offset
+    table = trim_table(offset_code=42.0)
+    assert measure.trim_figures(table, THRESHOLDS)["error_c"] < 0.3
+    figures = measure.trim_figures(table, {-20.0: -3.5, 80.0: -3.5})
+    assert figures["code_min"] == 0
+    assert figures["spread_code_cold"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["error_c"] > 0.9
 
 
 def test_trim_residual_of_a_curved_converter_in_degrees():
     # 0.001 code/C^2 bow about 30 C, trimmed at 0 and 60 C: worst residual at -20 C
-    error = measure.trim_figures(trim_table(curvature=0.001))["error_c"]
+    error = measure.trim_figures(trim_table(curvature=0.001), THRESHOLDS)["error_c"]
     assert error == pytest.approx(0.001 * (20 * 80) / 2.0, rel=0.05)
 
 
 def test_trim_points_must_differ():
     with pytest.raises(measure.MeasureError):
-        measure.trim_figures(trim_table(), 30.0, 30.0)
+        measure.trim_figures(trim_table(), THRESHOLDS, 30.0, 30.0)
+
+
+def test_spread_codes_carry_the_offset_with_its_sign():
+    # ideal 28 at -20 C and 228 at 80 C; threshold +1.7 LSB cold and -0.7 LSB hot
+    figures = measure.trim_figures(trim_table(), {-20.0: 1.7, 80.0: -0.7})
+    assert figures["offset_cold_lsb"] == pytest.approx(1.2)
+    assert figures["offset_hot_lsb"] == pytest.approx(-1.2)
+    assert figures["spread_code_cold"] == pytest.approx(29.2, abs=1e-6)
+    assert figures["spread_code_hot"] == pytest.approx(226.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("thresholds", [{-20.0: 0.2, 80.0: 1.2}, {80.0: 1.2, -20.0: 0.2}])
+def test_threshold_interpolates_between_the_searched_temperatures(thresholds):
+    assert measure.interpolate_threshold(thresholds, 30.0) == pytest.approx(0.7)
+    assert measure.interpolate_threshold(thresholds, -20.0) == pytest.approx(0.2)
+    assert measure.interpolate_threshold(thresholds, 80.0) == pytest.approx(1.2)
+
+
+def test_threshold_interpolates_over_three_temperatures():
+    thresholds = {30.0: 1.0, -20.0: 0.0, 80.0: 0.0}
+    assert measure.interpolate_threshold(thresholds, 5.0) == pytest.approx(0.5)
+    assert measure.interpolate_threshold(thresholds, 70.0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("thresholds", [{-20.0: 0.5}, {0.0: 0.5, 80.0: 0.5}, {-20.0: 0.5, 60.0: 0.5}])
+def test_threshold_that_does_not_cover_the_sweep_fails(thresholds):
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(trim_table(), thresholds)
+
+
+def test_block_ratios_known_answer():
+    ratios = measure.block_ratios(trim_table(), "-20")
+    i_b_zero = 1.594e-6
+    i_a = i_b_zero + 28.0 * LSB
+    assert ratios["core"] == pytest.approx(i_a / 1.0e-6)
+    assert ratios["mirror_a"] == pytest.approx(1.0)
+    assert ratios["mirror_b"] == pytest.approx(1.0)
+    assert ratios["dacref"] == pytest.approx(0.25)
+    assert ratios["offset"] == pytest.approx(i_b_zero / 0.25e-6)
+    assert ratios["full_scale"] == pytest.approx(256 * LSB / 0.25e-6)
+
+
+def test_block_ratio_of_a_current_in_the_wrong_direction_fails():
+    lines = [line.replace("i_dacref 2.5e-07", "i_dacref -2.5e-07") for line in trim_lines()]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(measure.read_raw(lines, "trim"), THRESHOLDS)
+
+
+def test_trim_without_a_port_current_fails():
+    lines = [line for line in trim_lines() if not line.startswith("trim 80 i_ptat")]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(measure.read_raw(lines, "trim"), THRESHOLDS)
+
+
+def run_trim(tmp_path, lines):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    return subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
+                           "trim", str(log)], capture_output=True, text=True)
+
+
+GRID = ["trimpoints grid first 0", "trimpoints grid second 60"]
+
+
+def test_command_line_trim_prints_the_spread_codes(tmp_path):
+    result = run_trim(tmp_path, GRID + trim_lines() + ["trimthreshold -20 threshold_lsb 1.5",
+                                                       "trimthreshold 80 threshold_lsb 0.5"])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["spread_code_cold"]) == pytest.approx(29.0, abs=1e-4)
+    assert float(figures["offset_cold_lsb"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(figures["spread_code_hot"]) == pytest.approx(228.0, abs=1e-4)
+
+
+def test_command_line_trim_without_a_threshold_fails(tmp_path):
+    result = run_trim(tmp_path, GRID + trim_lines()
+                      + ["threshold search at -20 C found no change of decision"])
+    assert result.returncode != 0
+    assert "threshold" in result.stderr
+
+
+@pytest.mark.parametrize("line", ["trimthreshold -20 threshold_lsb", "trimthreshold -20 threshold_lsb nan",
+                                  "trimthreshold -20 threshold_lsb 0.5x"])
+def test_command_line_trim_with_a_garbled_threshold_fails(tmp_path, line):
+    result = run_trim(tmp_path, GRID + trim_lines() + [line, "trimthreshold 80 threshold_lsb 0.5"])
+    assert result.returncode != 0
 
 
 # MAKE ARGUMENTS
