@@ -17,13 +17,13 @@ XMdacref dacref_mid ref_gate vss vss sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p p
 
 * PTAT INPUT AND A OUTPUT
 XMptat_casc ptat ref ptat_mid vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; near the reference cascodes' density
-XMptat ptat_mid ptat vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u x 8u: B must settle a 64 LSB step to 0.1 LSB in 95 ns, a larger gate does not
+XMptat ptat_mid ptat vss vss sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; static input: four times B's area at B's W/L, so the same saturation margin
 XMa_casc a ref a_mid vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMa a_mid ptat vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa a_mid ptat vss vss sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * DAC INPUT AND B OUTPUT
 XMdac_casc dac ref dac_mid vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdac dac_mid dac vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdac dac_mid dac vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u x 8u: must settle a 64 LSB step to 0.2 LSB in 95 ns, a larger gate does not
 XMb_casc b ref b_mid vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMb b_mid dac vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
