@@ -96,9 +96,9 @@ Cases of the second reading
      - high
      - The comparator's offset must be measured with mismatch seeds at -20 and 80 C and added to the trim
        bench's codes before clipping, and the latch resized if the sum leaves the guard.
-     - open: no bench runs the comparator with mismatch yet, and the trim bench leaves it out (listed in
-       signoff/pending). The rest of the spread is 10.6 to 11.3 codes (1 sigma, 20 seeds, every corner, trim
-       bench in CI, schematic).
+     - trim bench: the comparator's threshold is searched in the same run at -20 and 80 C and walked in the
+       SAR before clipping; own rows spread_cold_end and spread_hot_end, 20 seeds, every corner. Open: both
+       rows are missed (listed in signoff/pending), see the spread by source below.
    * - C2
      - A trim bench that takes codes from the DAC end points alone never sees a light MSB. A 3 % light MSB
        loses codes 125 to 127 and leaves about 0.95 C after trim.
@@ -120,3 +120,70 @@ Cases of the second reading
      - high
      - The trim row moves to the extracted core, with its 72 HBTs checked as separate instances before the run.
      - not built yet: the core's layout (listed in signoff/pending)
+
+Untrimmed spread by source
+--------------------------
+
+For every seed the trim bench prints each block's current ratio, read at its ports at code 0, and the
+comparator's threshold at -20 and 80 C. A ratio's relative sigma times the code's sensitivity to it gives that
+block's share of the code sigma. The sensitivity is 256 I_A/I_FS for the core, mirror A, mirror B and dacref
+(510 codes at -20 C, 710 at 80 C), 256 I_OFF/I_FS for the DAC offset (480) and the ideal code for the DAC's full
+scale. The comparator's share is the sigma of its threshold in LSB.
+
+The figures below come from one run, ``signoff sim signoff/tustempsar.toml trim --corner tt,slow,fast
+--samples 20 -j 3`` at commit 1756fbb on the schematic, 20 seeds at each corner. The seeds draw the same device
+mismatch at every corner, so the corners differ by less than 0.4 code and one column shows the worst of the
+three. Codes, 1 sigma, at -20 C / 80 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 18 12
+
+   * - source
+     - ratio
+     - codes, -20 / 80 C
+     - budget
+   * - core
+     - I_PTAT / I_REF'
+     - 5.0 / 5.3
+     - 5
+   * - mirror A (4u x 16u)
+     - I_A / I_PTAT
+     - 3.6 / 3.6
+     - 2
+   * - mirror B (2u x 8u)
+     - I_B / I_DAC at code 0
+     - 7.1 / 8.1
+     - 2
+   * - dacref
+     - I_REF'' / I_REF'
+     - 2.9 / 3.5
+     - 3
+   * - DAC offset
+     - I_OFF / I_REF''
+     - 1.3 / 1.2
+     - 1.5
+   * - DAC full scale
+     - I_FS / I_REF''
+     - 0.1 / 0.6
+     -
+   * - comparator
+     - threshold
+     - 6.9 / 7.4
+     - 3
+   * - root sum of squares
+     -
+     - 12.0 / 13.2
+     - 7
+   * - code sigma, measured
+     -
+     - 11.8 / 12.4
+     -
+
+Mean less 3 sigma of the -20 C code is -2.6, -4.7 and -1.7 at tt, slow and fast, and mean plus 3 sigma of the
+80 C code is 270, 266 and 272, so both own rows are missed. The comparator and mirror B are the two terms far
+above their budget. The comparator's offset comes from its p-latch pair, and a longer pair moves the offset to
+the n-latch, as the design-failure note on the latch offset records. Mirror B cannot grow while its input is a
+diode that must settle the 64 LSB step in 95 ns. One seed of the sixty (fast, sample 16) clips at 255 at 80 C
+and has the worst trimmed error, 1.47 C.
+

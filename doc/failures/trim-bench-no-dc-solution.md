@@ -3,14 +3,28 @@
 ## What failed
 The first trim deck loaded the mirrors with the whole comparator, held in reset by phi = 0. The DC sweep over
 temperature found no operating point at tt: gmin stepping and source stepping both failed, and ngspice fell back
-to a transient operating point that ran for minutes without an answer.
+to a transient operating point that ran for minutes without an answer. The deck then stood two PMOS diodes, a
+20 kOhm resistor and a bias diode in for the comparator, so no mismatch run held the comparator at all.
 
 ## Cause
-The comparator holds an n-latch and an SR latch, each with two stable states and no input that selects one in
-reset. A DC sweep has no history to pick a state, so Newton iterations wander between them.
+Not isolated. The comparator holds an n-latch and an SR latch with two stable states each, and the first deck
+drove phi straight from a source, without the shunt and gmin that the convert deck later needed.
 
 ## Fix
-In reset the comparator's switch joins a and b, and both currents flow into its p-latch pair, which then acts as
-two PMOS diodes on avdd. The trim deck now loads the mirrors with that pair (the same 1u x 4u devices), a resistor
-for the closed reset switch, and the comparator's bias diode on the core's bias output. The sweep converges, and
-the trim figures at tt come out in under a minute (signoff sim of the trim bench at tt).
+The trim deck now holds the real comparator, fed by the mirrors' a and b outputs, with phi from a 1.2 V source
+through 1 kOhm and the level shifter, as in the converter. With the options of the convert deck (gear, a 1 TOhm
+shunt on every node, gmin of 1e-11) the ten DC sweeps converge at every corner and for every seed tried, and
+they cost about 10 % more than with the stand-in.
+
+In the same run, and so on the same mismatch sample, a transient search finds the comparator's threshold at
+-20 C and at 80 C. The DAC holds the code just below the ideal code, and a source through 10 MOhm into the B
+mirror input sets I_B - I_A. phi rises every 200 ns as in a conversion. The run stops before each fall of phi,
+reads the decision and moves the search current: outwards in doubling steps until the decision changes, then
+by bisection to 1/8 LSB. The threshold is the mean of the two closest opposite decisions, with I_A and I_B read
+at the comparator's ports in reset. The figures interpolate it linearly between -20 and 80 C and walk the SAR
+with it, so the offset is in the codes before they are clipped.
+
+Three of 20 seeds at tt stopped on "timestep too small" in the core's Q1 at phi2's edge (samples 2, 8 and 16
+of `signoff sim signoff/tustempsar.toml trim --corner tt --samples 20`). Tighter abstol and vntol carried
+those three but failed on others; trtol=1, as in the convert deck, carried every case tried. One run takes
+about 2 min at one thread (3.3 min with three runs on a busy machine).
