@@ -7,14 +7,14 @@ to a transient operating point that ran for minutes without an answer. The deck 
 20 kOhm resistor and a bias diode in for the comparator, so no mismatch run held the comparator at all.
 
 ## Cause
-Not isolated. The comparator holds an n-latch and an SR latch with two stable states each, and the first deck
-drove phi straight from a source, without the shunt and gmin that the convert deck later needed.
+Not isolated. The comparator holds an n-latch and an SR latch with two stable states each, and no input selects
+one of them in reset.
 
 ## Fix
 The trim deck now holds the real comparator, fed by the mirrors' a and b outputs, with phi from a 1.2 V source
 through 1 kOhm and the level shifter, as in the converter. With the options of the convert deck (gear, a 1 TOhm
-shunt on every node, gmin of 1e-11) the ten DC sweeps converge at every corner and for every seed tried, and
-they cost about 10 % more than with the stand-in.
+shunt on every node, gmin of 1e-11) the ten DC sweeps converge at every corner and for all 60 seeds of the
+three corners.
 
 In the same run, and so on the same mismatch sample, a transient search finds the comparator's threshold at
 -20 C and at 80 C. The DAC holds the code just below the ideal code, and a source through 10 MOhm into the B
@@ -24,7 +24,14 @@ by bisection to 1/8 LSB. The threshold is the mean of the two closest opposite d
 at the comparator's ports in reset. The figures interpolate it linearly between -20 and 80 C and walk the SAR
 with it, so the offset is in the codes before they are clipped.
 
+The threshold is searched at two temperatures only, to keep a run near 2 min. Scratch copies of the deck that
+searched at -20, 5, 30, 55 and 80 C (tt seed 2, slow seed 3, fast seed 1) found thresholds that move
+monotonically by about 0.7 LSB over the range and stay within 0.16 LSB of the straight line between their
+-20 and 80 C values, which is about 0.08 C after trim.
+
 Three of 20 seeds at tt stopped on "timestep too small" in the core's Q1 at phi2's edge (samples 2, 8 and 16
 of `signoff sim signoff/tustempsar.toml trim --corner tt --samples 20`). Tighter abstol and vntol carried
-those three but failed on others; trtol=1, as in the convert deck, carried every case tried. One run takes
-about 2 min at one thread (3.3 min with three runs on a busy machine).
+those three but failed on others. trtol=1, as in the convert deck, carried every case tried and all 60 runs
+of the three corners. It makes the search about two thirds slower. One run (tt, sample 1, 16 comparisons)
+takes 127 s at one thread on a quiet machine, and the 60 runs at three in parallel on a busy machine took
+113 to 201 s each.
