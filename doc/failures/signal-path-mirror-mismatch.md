@@ -35,3 +35,6 @@ regulated diode on node dac) would let the A and B devices grow again.
 
 The probe is a scratch deck and is not kept. The trim figures come from `make mc SEEDS=20` on the schematic, the
 residues from the settling bench at tt.
+
+Mirror A has since grown to 4u x 16u, because its input is static. Larger A devices moved the comparator's
+threshold, as the note on the mirror A threshold shift records.
