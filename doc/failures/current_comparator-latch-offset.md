@@ -30,8 +30,8 @@ but the slower regeneration hands the n-latch a smaller signal at phi2 (design r
 
 Scaling the n-latch with the p-latch helps less than the p-latch alone suggests. With a 1u x 8u p-latch and a
 2u x 2u n-latch the threshold was 5.6 and 6.6 LSB on seeds 2 and 16. With 1u x 16u and 2u x 4u it was 3.2 and
-6.4 LSB, and the nominal threshold at slow and -20 C fell to -0.54 LSB, so the decision no longer settles in
-time at that corner.
+6.4 LSB, and the nominal threshold at slow and -20 C fell to -0.54 LSB, outside the threshold budget. Its cause
+was not looked into.
 
 ## Status
 Open. The p-latch must be sized together with the n-latch (1u x 1u now, 7 mV um over 1 um) and the phi2 delay,
