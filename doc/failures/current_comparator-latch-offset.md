@@ -35,6 +35,6 @@ was not looked into.
 
 ## Status
 Open. The p-latch must be sized together with the n-latch (1u x 1u now, 7 mV um over 1 um) and the phi2 delay,
-and the decision time checked at every corner. Until then the comparator is the largest single term of the
-untrimmed spread. Figures come from scratch copies of the trim deck (codes 0 and 255 only, the -20 C search),
+and the decision time checked at every corner. Until then the comparator is one of the two largest terms of the
+untrimmed spread, with mirror B. Figures come from scratch copies of the trim deck (codes 0 and 255 only, the -20 C search),
 run with ngspice on the schematic; they are not kept.
