@@ -1,0 +1,36 @@
+# Crossings
+
+The sign-off holds the converter at three corners: tt, slow (ss, 3.0 V, -20 C, wcs passives and HBT) and fast
+(ff, 3.6 V, 80 C, bcs). We also run each block's shortest bench once at the crossings that the specification's
+ranges allow, outside CI. `make crossings` runs them from crossings/crossings.toml, which includes the sign-off
+configuration and adds four corners.
+
+| corner | MOS | avdd (V) | dvdd (V) | temperature (C) | passives and HBT |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | 3.6 | 1.32 | -20 | wcs |
+| fast_hot_low | ff | 3.0 | 1.08 | 80 | bcs |
+| ss_passives_bcs | ss | 3.0 | 1.08 | -20 | bcs |
+| ff_passives_wcs | ff | 3.6 | 1.32 | 80 | wcs |
+
+The core benches cover bipolar_core, settling covers the mirrors, the DAC and the level shifters, and trim
+covers the signal path with the comparator's threshold search. The whole-circuit benches are left out, because
+the blocks they hold are each in one of these.
+
+## Results
+
+One `make crossings` at commit bbaacb5 on 2026-12-23, extracted core and schematic for the other blocks, no
+mismatch (4.4 min on 8 cores).
+
+| row (limit) | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| core loop phase margin (at least 45 deg) | 56.3 | 49.7 | 53.3 | 54.2 |
+| core start-up (at most 20 us) | 17.2 | 15.6 | 16.0 | 16.7 |
+| supply shift, 27 C (at most 0.5 C) | 0.0012 | 0.0032 | 0.0012 | 0.0062 |
+| largest VCE (at most 1.2 V) | 0.75 | 0.63 | 0.76 | 0.61 |
+| I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.086 | 0.055 | 0.108 | **0.216** |
+| trimmed error, one nominal sample (C) | 0.58 | 0.55 | 0.58 | 0.60 |
+| codes at -20 / 80 C, trim bench | 27 / 225 | 30 / 232 | 31 / 232 | 26 / 224 |
+
+The settling residue misses its limit at ff MOS with wcs passives. The 0x80 to 0x40 step leaves 0.216 LSB
+95 ns after the edge. Mirror B cannot be made faster without a buffered input, so the case is listed in
+signoff/pending and not mended yet. Every other row holds at every crossing.
