@@ -68,10 +68,9 @@ Findings of the plan review
      - medium
      - The convert deck is the budgeted longest run. Decks hold the clock idle through reset and start each
        temperature from its operating point. A temperature is 16 cycles: two forced codes, a restart and one
-       whole conversion. In CI it took 32 min for the three temperatures at one thread, so a conversion takes
-       about 6.6 min, above the 4 min that called for reshaping. The solver settings that carry the run through the clock edges
-       cost most of it, as the design-failure note on clock-edge timestep failures records.
-     - open: bench CPU times in the README's results table (listed in signoff/pending)
+       whole conversion. The logic now runs in Icarus through d_cosim and the solver settings of the first cut
+       are gone (D4), so the deck takes 5.7 min a corner at one thread with the extracted core.
+     - bench CPU times in the README's results table
    * - R9
      - The level shifters were booked at 0.2 uA, but with the latch they draw about 3 uA at 5 MHz.
      - low
@@ -121,6 +120,57 @@ Cases of the second reading
      - The trim row moves to the extracted core, with its 72 HBTs checked as separate instances before the run.
      - tests/test_core_layout.py counts 76 working npn13G2, each its own instance, in the extracted core; the
        20-seed trim row on it comes with the next whole run (listed in signoff/pending)
+
+Findings of the first cut's review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D1
+     - The untrimmed spread leaves no margin: the -20 C code has a sigma of about 11.5 codes, the mismatch mean
+       sits 3 to 6 codes low, and mean less 3 sigma is -8 to -12 codes before the comparator's offset is in.
+     - high
+     - The comparator's threshold is searched in the trim deck on the same sample and walked in the SAR before
+       clipping. Own rows hold mean less 3 sigma of the -20 C code at 0 or more and mean plus 3 sigma of the 80 C
+       code at 255 or less. Mirror A is 4u x 16u. Open: the comparator (6.9 to 7.4 codes) and mirror B (7.1 to
+       8.1 codes) are far above their budgets, so both rows are missed (untrimmed spread by source, below).
+     - trim bench, own rows spread_cold_end and spread_hot_end, 20 seeds, every corner (listed in
+       signoff/pending)
+   * - D2
+     - phi2 falls 18 ns after phi at fast and 35 ns at slow, so the p-latch hands the n-latch less gain at fast
+       and the n-latch's offset grows there.
+     - medium
+     - The threshold is searched at every corner with mismatch. Runs with mismatch switched off per device pair
+       show that the p-latch pair carries nearly all of today's offset. A longer pair moves the offset onto the
+       n-latch, so the latches must be resized together with the phi2 delay. Open.
+     - trim bench threshold search, every corner; the design-failure note on the latch offset
+   * - D3
+     - The trim deck stood two PMOS diodes and a resistor in for the comparator, so no mismatch bench held it.
+     - high
+     - The trim deck holds the real comparator, with phi through a level shifter from a 1.2 V source.
+     - trim bench, 20 seeds, every corner
+   * - D4
+     - One temperature of the convert deck took 600 s, 88 % in device evaluation, with trtol=1 and a 1 ns step
+       ceiling needed to pass the clock edges.
+     - high
+     - Runs of one temperature with the default truncation error showed the stall where phi2 falls: the
+       comparator's detb node held about 2 fF, and 5 fF on it carried all nine corner and temperature cases,
+       while shunts on the suspected nodes with no DC path did not. detb has a 5 fF MIM capacitor, and the
+       logic's gate netlist runs in Icarus through d_cosim with bridges at the corner's dvdd.
+     - CI's bench times in the README; the design-failure note on clock-edge timestep failures
+   * - D5
+     - A .noise of the reset state leaves out the kT/C sampled at reset release, so the noise bench could read
+       low and pass a design that misses the resolution.
+     - medium
+     - The noise bench integrates over the real decision window and adds the sampled kT/C.
+     - not built yet: the noise bench (listed in signoff/pending)
 
 Untrimmed spread by source
 --------------------------
