@@ -46,6 +46,12 @@ cloadd decision 0 5f
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0, and their thermal nodes made the operating
+* point fail at tt. Self-heating is switched off here as in the schematic, before the first analysis, because
+* the co-simulated logic does not survive a reset after a transient.
+alterparam npn13g2 selft=0
+reset
 save vavdd#branch xcomparator:a#branch xcomparator:b#branch code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid
 
 * Edge 2 loads 0x00 and edge 4 loads 0xFF; each is read at the end of the reset phase of its second cycle.

@@ -50,6 +50,12 @@ cloadd decision 0 5f
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0, and their thermal nodes made the operating
+* point fail at tt. Self-heating is switched off here as in the schematic, before the first analysis, because
+* the co-simulated logic does not survive a reset after a transient.
+alterparam npn13g2 selft=0
+reset
 save xcomparator:a#branch xcomparator:b#branch decision
 
 * Edge 2 loads the first code; edges 3 and 4 sample its decisions and the reset phase after edge 3 gives
