@@ -23,51 +23,38 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and none from the model, which is not built yet. They
-were made by one `signoff run signoff/tustempsar.toml` inside `.ci/run` on a fresh clone of commit 590af86 on
-2026-12-23, which took 32 min of wall time on 8 cores and ended in SIGNOFF OPEN. The corners are tt (3.3 V,
-27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C). Benches that convert sweep temperature themselves.
+The figures come from one `.ci/run` on a fresh clone of commit a02c5fd on 2026-12-23 (35.7 min of wall time on
+8 cores): signoff/core.toml ended in SIGNOFF PASS and signoff/tustempsar.toml in SIGNOFF OPEN. The core is the
+extracted netlist of its layout in every bench that holds it, the other blocks are schematics, and nothing comes
+from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast
+(ff, 3.6 V, 80 C).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.36 | 0.47 | 0.48 |
-| codes at -20 / 27 / 80 C | | 29 / 123 / 229 | 27 / 120 / 225 | 30 / 125 / 232 |
-| ideal codes at -20 / 27 / 80 C | | 28.64 / 122.65 / 229.14 | 26.54 / 119.53 / 224.62 | 29.88 / 124.52 / 231.86 |
-| code span, 80 C less -20 C | at least 180 | 200 | 198 | 202 |
+| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.47 | 0.45 | 0.38 |
+| codes at -20 / 80 C | at least 8 / at most 247 | 29 / 230 | 26 / 225 | 30 / 232 |
+| code span, 80 C less -20 C | at least 180 | 201 | 199 | 202 |
 | forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
-| analog power during conversion, 27 C (uW) | at most 120 at tt | 64.8 | 50.3 | 83.3 |
-| trimmed error, 0/60 C trim, 20 seeds (C) | at most 2.0 (stretch 1.2) | 1.02 | 0.85 | 0.76 |
-| untrimmed code sigma at -20 / 80 C, 20 seeds | | 10.6 / 11.2 | 10.6 / 11.3 | 10.6 / 10.9 |
-| supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | 0.0016 | 0.0012 | 0.0032 |
-| core start-up after 1 us and 100 us ramps (us) | at most 20 | 7.3 | 9.6 | 6.6 |
-| core loop phase margin (deg) | at least 45 | 65.8 | 66.9 | 60.0 |
-| largest VCE in the core, 3.0 to 3.6 V (V) | at most 1.2 (own row) | 0.69 | 0.75 | 0.63 |
-| I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | 0.078 | 0.083 | 0.059 |
+| analog power during conversion, 27 C (uW) | at most 120 at tt | 65.1 | | |
+| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 | 4.68 (missed) | 2.89 (missed) | 5.63 (missed) |
+| trimmed error, the other 19 seeds (C) | | 0.84 | 0.78 | 0.77 |
+| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | | -10.5 (missed) | |
+| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | | | 270.7 (missed) |
+| supply shift over 3.0 to 3.6 V, 27 C, core with the mirrors (C) | at most 0.5 | 0.0016 | 0.0012 | 0.0032 |
+| core start-up after 1 us and 100 us ramps (us) | at most 20 | 16.4 | 17.3 | 15.4 |
+| core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
+| I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
 | resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
 | logic bench, reset test, flow slack and routing | | not built yet | | |
 
-Time of each bench at tt in that run, one ngspice thread each, with the eight cores busy:
+Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
+rows are missed because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at
+255, and the comparator's threshold and mirror B are far above their spread budgets (doc/design_review.rst,
+untrimmed spread by source). signoff/pending lists them with every open part.
 
-| bench | what one run holds | time |
-|---|---|---|
-| convert | whole circuit, 16 clock cycles at each of -20, 27 and 80 C | 31.8 min |
-| testmode | whole circuit, three forced-code runs of 5 to 6 cycles | 10.0 min |
-| trim | signal path in DC, 21 temperatures for 10 codes (one seed) | 43 s |
-| settling | signal path and level shifters, 3.5 us transient | 37 s |
-| startup | three cores, 160 us transient | 38 s |
-| supply | core and mirrors, DC sweep of avdd | 3 s |
-| loop | two cores, AC | 2 s |
-
-Since that run the logic is co-simulated in Icarus and the comparator's phi2 detector no longer stalls the time
-step (doc/failures has the case), so the whole-circuit decks run without trtol=1 and the 1 ns step ceiling.
-Single `signoff sim ... -j 1` runs of the schematic, on the same shared machine, then took:
-
-| bench | tt | slow | fast |
-|---|---|---|---|
-| convert, three temperatures | 3.1 min | 3.4 min | 3.4 min |
-| testmode, two runs of 7 cycles | 0.8 min | 0.9 min | 1.1 min |
-
-A whole conversion therefore takes about 0.6 min of CPU time, inside its budget of 4 min.
+The convert bench took 4.2 to 4.5 min of ngspice analysis time a corner in that run (one thread a run, three
+processes a corner), against 31.8 min before the logic was co-simulated and the phi2 detector fixed. The trim
+bench runs 20 seeds at three corners, about 2.5 min a run.
 
 ## Use
 
@@ -82,6 +69,7 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 |---|---|
 | `make typ` | convert bench at tt: codes at -20, 27 and 80 C beside 256*(I_PTAT-I_OFF)/I_FS from the same run |
 | `make corners` | every transistor bench at tt, slow and fast |
+| `make crossings` | the shortest bench of each block at four crossing corners outside the sign-off (crossings/crossings.toml); results in doc/crossings.md |
 | `make mc SEEDS=20` | trim bench with SEEDS mismatch seeds at every corner |
 | `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
 | `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
@@ -138,6 +126,7 @@ note for each design failure met, with its cause and fix.
 | folder | holds |
 |---|---|
 | cells/ | one block a file, and the top level |
+| crossings/ | the configuration of the crossing corners, kept outside signoff/ because CI runs every configuration there |
 | rtl/ | the SAR logic |
 | layout/ | the bipolar core's drawing script |
 | benches/ | ngspice decks and the measurement script that their post steps run |

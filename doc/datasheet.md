@@ -5,7 +5,7 @@ It runs from a 3.0 to 3.6 V analog rail and a 1.2 V logic rail over -20 to 80 C.
 off-chip, is the temperature reading; thermal noise at the comparator dithers the last decisions so that the
 mean resolves below one code.
 
-Every figure below names the run that made it. All come from the schematic (no block is drawn yet) and none
+Every figure below names the run that made it. The characteristics table is the first cut's run; the README's results table gives the later CI run with the core extracted. None comes
 from the model, which is not built yet.
 
 ## Transfer function
