@@ -16,9 +16,10 @@ but fell to 0.43 and 0.38 LSB at slow.
 Thresholds in LSB, nominal, from the trim bench at `--samples 0`.
 
 ## Cause
-Not isolated. The shift grows with L at the same current, and it is largest where the A device has the least
-saturation margin (80 C, and 3.0 V at slow). The likely mechanism is that the A output leaves saturation earlier
-than B while the p-latch swings node a, so the two inputs no longer change alike during the decision.
+Open. The runs in the table show that the shift grows with L at the same current and is largest where the A
+device has the least saturation margin (80 C, and 3.0 V at slow), and that giving A the W/L of B removes it.
+We suspect that the A output leaves saturation earlier than B while the p-latch swings node a, but no run has
+shown that yet.
 
 ## Fix
 Mirror A is 4u x 16u: four times B's gate area at B's W/L, so the same overdrive and saturation margin. The

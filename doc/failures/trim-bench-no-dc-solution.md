@@ -7,13 +7,15 @@ to a transient operating point that ran for minutes without an answer. The deck 
 20 kOhm resistor and a bias diode in for the comparator, so no mismatch run held the comparator at all.
 
 ## Cause
-Not isolated. The comparator holds an n-latch and an SR latch with two stable states each, and no input selects
-one of them in reset.
+Open. The runs showed only that gmin and source stepping both failed at tt with the comparator as load and that
+the sweep converged with the two diodes, the resistor and the bias diode in its place. The comparator holds an
+n-latch and an SR latch with two stable states each, and no input selects one in reset, which we suspect but
+did not show by a run. What was tried since is below: with the deck's present options the sweeps converge.
 
 ## Fix
 The trim deck now holds the real comparator, fed by the mirrors' a and b outputs, with phi from a 1.2 V source
-through 1 kOhm and the level shifter, as in the converter. With the options of the convert deck (gear, a 1 TOhm
-shunt on every node, gmin of 1e-11) the ten DC sweeps converge at every corner and for all 60 seeds of the
+through 1 kOhm and the level shifter, as in the converter. With gear integration, a 1 TOhm shunt on every node and
+a gmin of 1e-11 in the trim deck the ten DC sweeps converge at every corner and for all 60 seeds of the
 three corners.
 
 In the same run, and so on the same mismatch sample, a transient search finds the comparator's threshold at
@@ -31,7 +33,7 @@ monotonically by about 0.7 LSB over the range and stay within 0.16 LSB of the st
 
 Three of 20 seeds at tt stopped on "timestep too small" in the core's Q1 at phi2's edge (samples 2, 8 and 16
 of `signoff sim signoff/tustempsar.toml trim --corner tt --samples 20`). Tighter abstol and vntol carried
-those three but failed on others. trtol=1, as in the convert deck, carried every case tried and all 60 runs
+those three but failed on others. trtol=1, as the first cut's convert deck used, carried every case tried and all 60 runs
 of the three corners. It makes the search about two thirds slower. One run (tt, sample 1, 16 comparisons)
 takes 127 s at one thread on a quiet machine, and the 60 runs at three in parallel on a busy machine took
 113 to 201 s each.
