@@ -16,7 +16,7 @@ CORE_GDS      := build/bipolar_core.gds
 LOGIC_COSIM   := build/sar_logic.vvp
 KIT_VERILOG   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic core-gds typ corners crossings mc trim testmode core noise test check-args clean
+.PHONY: all logic core-gds flow typ corners crossings mc trim testmode core noise test check-args clean
 
 all: logic
 
@@ -43,6 +43,10 @@ $(CORE_GDS): layout/bipolar_core.py
 	$(PYTHON_EXE) layout/bipolar_core.py $@
 
 core-gds: $(CORE_GDS)
+
+# PLACE AND ROUTE
+flow:
+	$(PYTHON) flow/orfs.py run build/flow
 
 # USER TARGETS
 typ: logic
