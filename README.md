@@ -45,7 +45,7 @@ from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (
 | core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
 | I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
 | resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
-| logic bench, reset test, flow slack and routing | | not built yet | | |
+| logic bench, reset test | | not built yet | | |
 
 Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
 rows are missed because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at
@@ -73,15 +73,17 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 | `make mc SEEDS=20` | trim bench with SEEDS mismatch seeds at every corner |
 | `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
 | `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
+| `make flow` | places and routes sar_logic with OpenROAD-flow-scripts into build/flow, then prints its slack, route violations and core area |
 | `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |
 | `make noise` | not built yet: it stops with a message and exits 2 |
 
 A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0) stops with a message before anything runs.
 
 The sign-off is `signoff`, a command installed on the machine (`signoff help`). The project needs it, ngspice 45
-with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, GNU make and patch, and
-the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every row and part is
-built the verdict is SIGNOFF OPEN, and signoff/pending lists what is open, each with its reason.
+with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME,
+by default /opt/orfs/flow), Python 3 with pytest, GNU make and patch, and the IHP SG13G2 kit under PDK_ROOT.
+Only a last line of SIGNOFF PASS is signed off. Until every row and part is built the verdict is SIGNOFF OPEN,
+and signoff/pending lists what is open, each with its reason.
 
 ## Design
 
@@ -118,6 +120,21 @@ DAC holds test_code and decision gives each cycle's raw result. A change of test
 | code[7:0], valid | out | last result, valid high in cycle 9 |
 | decision | out | raw comparator decision of each cycle |
 
+The logic is placed and routed by the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform
+(flow/config.mk, flow/constraint.sdc). The flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+views in one session with a 5 % derate, early and late, and its final report gives the slack at each corner on
+the extracted routed design. The clock is 200 ns, and every other port has 40 ns (20 % of the cycle) outside the
+block. The flow bench (signoff/tustempsar.toml) runs it afresh in about a minute on two threads.
+
+| figure | routed sar_logic |
+|---|---|
+| worst setup slack, slow and fast (ns) | 59.48 (phi, from the falling clock edge) |
+| worst hold slack, slow and fast (ns) | 0.178 (fast) |
+| detailed-route violations | 0 |
+| core area (um2) | 3456, in a 96.5 x 96.5 um die |
+
+These figures are from `signoff sim` of the flow bench, not from a CI run.
+
 doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/failures/ has a short
 note for each design failure met, with its cause and fix.
 
@@ -130,7 +147,7 @@ note for each design failure met, with its cause and fix.
 | rtl/ | the SAR logic |
 | layout/ | the bipolar core's drawing script |
 | benches/ | ngspice decks and the measurement script that their post steps run |
-| flow/ | the Yosys script and the gate-netlist writer |
+| flow/ | the Yosys script and the gate-netlist writer, and the place-and-route configuration with its bench script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
 | doc/ | design review and design-failure notes |
