@@ -61,7 +61,8 @@ Findings of the plan review
        mid-conversion could mark a partial conversion.
      - medium
      - valid is high in cycle 9 of every whole conversion. A mode change restarts at cycle 0.
-     - ``tests/cases/sar_logic_tb.sv`` run by ``tests/test_logic.py``; convert reads the code with valid high
+     - logic bench (``benches/logic_bench.sv``), a mode change in every cycle of a conversion and of the
+       forced-code sequence; convert reads the code with valid high
    * - R8
      - The longest run was budgeted as one conversion, but the convert deck holds three temperatures of about
        14 cycles each.

@@ -1,31 +1,18 @@
 import json
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "flow"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gates_to_spice  # noqa: E402
+import logic_bench  # noqa: E402
 
 
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
-
-
-def run_bench(binary):
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    found = re.search(r"sar_logic_tb failures = (\d+)", result.stdout)
-    assert found, result.stdout
-    assert int(found.group(1)) == 0, result.stdout
-
-
-def test_sar_sequence_in_icarus(tmp_path):
-    binary = tmp_path / "sar_logic_tb"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "sar_logic.sv"),
-                    os.path.join(ROOT, "tests", "cases", "sar_logic_tb.sv")], check=True)
-    run_bench(binary)
 
 
 # GATE NETLIST
@@ -106,7 +93,7 @@ def bench_signal(node):
     return f"{bus.group(1)}[{bus.group(2)}]" if bus else name
 
 
-def test_cosim_wrapper_runs_the_sar_bench(tmp_path):
+def test_cosim_wrapper_runs_the_logic_bench(tmp_path):
     # The gate netlist with the kit's cell models, reached through the node order of the cell file, so a
     # swapped or reversed vector fails the same bench as the RTL.
     netlist = os.path.join(ROOT, "build", "sar_logic.v")
@@ -114,24 +101,23 @@ def test_cosim_wrapper_runs_the_sar_bench(tmp_path):
         pytest.fail("build/sar_logic.v is missing: run make first")
     inputs, outputs = cosim_nodes(os.path.join(ROOT, "cells", "sar_logic_cosim.spice"))
     assert len(inputs) == 12 and len(outputs) == 19
-    with open(os.path.join(ROOT, "tests", "cases", "sar_logic_tb.sv")) as handle:
+    with open(os.path.join(ROOT, "benches", "logic_bench.sv")) as handle:
         bench = handle.read()
     instance = (f"wire [11:0] pins_in = {{{', '.join(bench_signal(node) for node in inputs)}}};\n"
                 f"    wire [18:0] pins_out;\n"
                 f"    assign {{{', '.join(bench_signal(node) for node in outputs)}}} = pins_out;\n"
-                f"    sar_logic_cosim dut (.pins_in(pins_in), .pins_out(pins_out));\n"
-                f"    initial begin #1000000; $display(\"sar_logic_tb failures = 1 (watchdog)\"); $finish; end")
+                f"    sar_logic_cosim dut (.pins_in(pins_in), .pins_out(pins_out));")
     assert "sar_logic dut (.*);" in bench
-    (tmp_path / "cosim_tb.sv").write_text(bench.replace("sar_logic dut (.*);", instance))
-    binary = tmp_path / "cosim_tb"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "flow", "sar_logic_cosim.v"), netlist,
-                    os.path.join(KIT_VERILOG, "sg13g2_udp.v"), os.path.join(KIT_VERILOG, "sg13g2_stdcell.v"),
-                    str(tmp_path / "cosim_tb.sv")], check=True, capture_output=True)
-    run_bench(binary)
+    (tmp_path / "cosim_bench.sv").write_text(bench.replace("sar_logic dut (.*);", instance))
+    sources = [os.path.join(ROOT, "flow", "sar_logic_cosim.v"), netlist, os.path.join(KIT_VERILOG, "sg13g2_udp.v"),
+               os.path.join(KIT_VERILOG, "sg13g2_stdcell.v"), os.path.join(ROOT, "rtl", "tustempsar_model.sv"),
+               str(tmp_path / "cosim_bench.sv")]
+    output = logic_bench.simulate(str(tmp_path), sources)
+    assert logic_bench.figures(output) == {"failures": 0, "unknown_outputs": 0}, output
 
 
 def test_reversed_cosim_vector_fails_the_bench(tmp_path, monkeypatch):
     original = cosim_nodes
     monkeypatch.setitem(globals(), "cosim_nodes", lambda path: (original(path)[0][::-1], original(path)[1]))
     with pytest.raises(AssertionError):
-        test_cosim_wrapper_runs_the_sar_bench(tmp_path)
+        test_cosim_wrapper_runs_the_logic_bench(tmp_path)
