@@ -45,12 +45,15 @@ from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (
 | core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
 | I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
 | resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
-| logic bench, reset test, flow slack and routing | | not built yet | | |
+| logic flow slack and routing | | not built yet | | |
 
 Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
 rows are missed because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at
 255, and the comparator's threshold and mirror B are far above their spread budgets (doc/design_review.rst,
 untrimmed spread by source). signoff/pending lists them with every open part.
+
+The logic bench and its reset test came after that run. `signoff sim signoff/tustempsar.toml logic` on the RTL
+gives no failed check and no unknown output sample, in about 2 s.
 
 The convert bench took 4.2 to 4.5 min of ngspice analysis time a corner in that run (one thread a run, three
 processes a corner), against 31.8 min before the logic was co-simulated and the phi2 detector fixed. The trim
@@ -107,7 +110,7 @@ each transient in a process of its own.
 A conversion is ten clock cycles. The rising edge loads the trial code and the comparator resets while the DAC
 settles, phi rises on the falling edge and the latch decides. Cycle 0 settles 0x80, cycles 1 to 8 decide bits
 7 to 0, and cycle 9 updates code and raises valid, on every conversion. In forced-code mode (test_mode high) the
-DAC holds test_code and decision gives each cycle's raw result. A change of test_mode restarts at cycle 0.
+DAC holds test_code and decision gives each cycle's comparator result one clock edge later. A change of test_mode restarts at cycle 0.
 
 | pin | direction | function |
 |---|---|---|
@@ -116,7 +119,7 @@ DAC holds test_code and decision gives each cycle's raw result. A change of test
 | rst_n | in | asynchronous reset, active low |
 | test_mode, test_code[7:0] | in | forced-code mode and its code |
 | code[7:0], valid | out | last result, valid high in cycle 9 |
-| decision | out | raw comparator decision of each cycle |
+| decision | out | comparator decision of each cycle, registered |
 
 doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/failures/ has a short
 note for each design failure met, with its cause and fix.
@@ -129,7 +132,7 @@ note for each design failure met, with its cause and fix.
 | crossings/ | the configuration of the crossing corners, kept outside signoff/ because CI runs every configuration there |
 | rtl/ | the SAR logic |
 | layout/ | the bipolar core's drawing script |
-| benches/ | ngspice decks and the measurement script that their post steps run |
+| benches/ | ngspice decks, the measurement script that their post steps run, and the logic bench in Icarus |
 | flow/ | the Yosys script and the gate-netlist writer |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
