@@ -247,7 +247,7 @@ module logic_bench;
         return 0.5 * (low + high);
     endfunction
 
-    // Sets the temperature and waits for a whole conversion at it, at most two
+    // Set the temperature and wait, at most two conversions, for a whole conversion at it
     task automatic convert_at(input real at);
         int checked_before;
 
