@@ -103,6 +103,24 @@ def convert_figures(table):
     return figures
 
 
+# AGREEMENT
+
+def agreement_figures(transistor_codes, model_codes):
+    """Worst code difference between the model and the transistors over the same temperatures."""
+    if set(transistor_codes) != set(model_codes) or not transistor_codes:
+        raise MeasureError(f"the model ran at {sorted(model_codes)} C and the transistors at "
+                           f"{sorted(transistor_codes)} C")
+    figures = {}
+    for label, temperature in TEMPERATURES.items():
+        if temperature not in transistor_codes:
+            raise MeasureError(f"no code at {temperature:g} C")
+        figures[f"code_{label}"] = transistor_codes[temperature]
+        figures[f"model_code_{label}"] = model_codes[temperature]
+        figures[f"difference_{label}_lsb"] = model_codes[temperature] - transistor_codes[temperature]
+    figures["code_difference_lsb"] = max(abs(model_codes[t] - transistor_codes[t]) for t in transistor_codes)
+    return figures
+
+
 # TESTMODE
 
 def testmode_figures(table):

@@ -12,6 +12,8 @@ import sys
 
 import measure
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TEMPERATURES = ("-20", "27", "80")
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -87,6 +89,34 @@ def convert(folder):
     return measure.convert_figures(measure.read_raw(lines, "convert"))
 
 
+# AGREEMENT
+# The model runs with its noise off and the designed +0.5 LSB threshold, on the transfer of a DC sweep of the
+# same corner; the transistors convert once at each temperature.
+
+def agreement(folder):
+    import characterise
+
+    rows = characterise.sweep(folder)
+    table = os.path.join(folder, "model_table.txt")
+    characterise.write_table(rows, table)
+    binary = characterise.compile_model(folder)
+
+    transistor_codes = {}
+    model_codes = {}
+    for temperature in TEMPERATURES:
+        text = run_deck(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature}, folder)
+        found = raw_lines(text, "convert", temperature)
+        append_log(folder, found)
+        code, _ = measure.temperature_figures(measure.read_raw(found, "convert"), temperature)
+        transistor_codes[float(temperature)] = code
+        codes = characterise.model_codes(binary, table, float(temperature), 2)
+        append_log(folder, [f"agreement {temperature} model_code {c}" for c in codes])
+        if codes[0] != codes[1]:
+            raise measure.MeasureError(f"the model's noiseless codes differ at {temperature} C: {codes}")
+        model_codes[float(temperature)] = codes[0]
+    return measure.agreement_figures(transistor_codes, model_codes)
+
+
 # TESTMODE
 
 def code_bits(prefix, code):
@@ -124,11 +154,13 @@ def main(argv):
         folder = os.environ["SIGNOFF_DIR"]
         if argv[1:] == ["convert"]:
             figures = convert(folder)
+        elif argv[1:] == ["agreement"]:
+            figures = agreement(folder)
         elif argv[1:] == ["testmode"]:
             forced = os.environ.get("SIGNOFF_FORCED")
             figures = testmode(folder, None if forced is None else measure.parse_code(str(round(float(forced)))))
         else:
-            raise measure.MeasureError("usage: whole_circuit.py convert|testmode")
+            raise measure.MeasureError("usage: whole_circuit.py convert|agreement|testmode")
     except KeyError as missing:
         sys.exit(f"whole_circuit.py: {missing} is not set; signoff runs this bench")
     except (OSError, ValueError, measure.MeasureError) as error:

@@ -359,3 +359,22 @@ def test_follow_fails_on_a_missing_temperature(tmp_path):
     groups = follow_lines({"-20": 28, "27": 122})
     with pytest.raises(measure.MeasureError):
         measure.follow(str(tmp_path), writer_command(tmp_path, groups), poll=0.05)
+
+
+# AGREEMENT
+
+def test_agreement_takes_the_worst_difference_in_either_direction():
+    transistors = {-20.0: 29, 27.0: 123, 80.0: 229}
+    figures = measure.agreement_figures(transistors, {-20.0: 30, 27.0: 123, 80.0: 227})
+    assert figures["code_difference_lsb"] == 2
+    assert figures["difference_cold_lsb"] == 1
+    assert figures["difference_hot_lsb"] == -2
+    figures = measure.agreement_figures(transistors, {-20.0: 26, 27.0: 123, 80.0: 230})
+    assert figures["code_difference_lsb"] == 3
+
+
+def test_agreement_fails_on_a_missing_temperature():
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_figures({-20.0: 29, 27.0: 123}, {-20.0: 29, 27.0: 123, 80.0: 229})
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_figures({-20.0: 29, 27.0: 123}, {-20.0: 29, 27.0: 123})
