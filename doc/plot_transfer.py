@@ -18,8 +18,9 @@ def main(log_path, png_path):
     trim = measure.read_raw(lines, "trimpoints")
     first = measure.need(trim, "grid", "first")
     second = measure.need(trim, "grid", "second")
-    points = measure.trim_points(table)
-    errors = measure.trim_errors(points, first, second)
+    thresholds = measure.read_thresholds(measure.read_raw(lines, "trimthreshold"))
+    points = measure.trim_points(table, thresholds)
+    errors = measure.trim_errors({t: (code, ideal) for t, (code, ideal, _) in points.items()}, first, second)
     temperatures = sorted(points)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True,
@@ -35,7 +36,7 @@ def main(log_path, png_path):
     lower.set_xlabel("temperature (C)")
     lower.set_ylabel(f"error after {first:g}/{second:g} C trim (C)")
     lower.grid(alpha=0.3)
-    figure.suptitle("tustempsar transfer at tt, schematic, DC trim bench")
+    figure.suptitle("tustempsar transfer at tt, DC trim bench, extracted core")
     figure.tight_layout()
     figure.savefig(png_path, dpi=90)
 

@@ -83,7 +83,7 @@ A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0) stops with a message before
 
 The sign-off is `signoff`, a command installed on the machine (`signoff help`). The project needs it, ngspice 45
 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME,
-by default /opt/orfs/flow), Python 3 with pytest, GNU make and patch, and the IHP SG13G2 kit under PDK_ROOT.
+by default /opt/orfs/flow), Python 3 with pytest and matplotlib (the datasheet plots; .ci/run installs both from PyPI), GNU make and patch, and the IHP SG13G2 kit under PDK_ROOT.
 Only a last line of SIGNOFF PASS is signed off. Until every row and part is built the verdict is SIGNOFF OPEN,
 and signoff/pending lists what is open, each with its reason.
 
