@@ -6,6 +6,7 @@ SEEDS    ?= 20
 T1       ?= 0
 T2       ?= 60
 CODE     ?= 0x80
+N        ?= 32
 CORNERS  := tt slow fast
 CROSSINGS := slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := loop supply startup settling trim
@@ -73,9 +74,11 @@ testmode: logic
 core: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml
 
-noise:
-	@echo "make noise: the noise bench and the SystemVerilog model are not built yet; see signoff/pending" >&2
-	@exit 2
+noise: $(CORE_GDS)
+	@$(PYTHON) benches/noise.py check-count "$(N)"
+	@rm -rf build/noise
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/noise
+	@$(PYTHON) benches/noise.py report build/noise "$(N)"
 
 # CHECKS
 test: logic $(CORE_GDS)

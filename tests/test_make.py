@@ -17,15 +17,10 @@ def make(*arguments):
     (("trim", "T1=0", "T2=61"), "not on the trim sweep"),
     (("mc", "SEEDS=0"), "at least 1"),
     (("mc", "SEEDS=many"), "at least 1"),
+    (("noise", "N=0"), "at least 1"),
+    (("noise", "N=thirty"), "at least 1"),
 ])
 def test_bad_arguments_stop_with_a_message(arguments, message):
     result = make(*arguments)
     assert result.returncode != 0
     assert message in result.stderr
-
-
-@pytest.mark.parametrize("target", ["noise"])
-def test_parts_not_built_stop(target):
-    result = make(target)
-    assert result.returncode != 0
-    assert "not built yet" in result.stderr
