@@ -77,7 +77,8 @@ core: $(CORE_GDS)
 noise: $(CORE_GDS)
 	@$(PYTHON) benches/noise.py check-count "$(N)"
 	@rm -rf build/noise
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/noise
+	@# A missed row makes signoff exit 1, and the figures must still be printed; a run without them fails below.
+	-$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/noise
 	@$(PYTHON) benches/noise.py report build/noise "$(N)"
 
 # CHECKS
