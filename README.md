@@ -44,7 +44,8 @@ from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (
 | core start-up after 1 us and 100 us ramps (us) | at most 20 | 16.4 | 17.3 | 15.4 |
 | core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
 | I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
-| resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
+| resolution at 32 conversions, its gain, white and slow noise | 0.2 K, 4, 0.9 to 2.2 LSB, 0.12 LSB | not in this CI run (noise bench, doc/noise.md) | | |
+| model agreement | 1 LSB | not built yet | | |
 | logic bench, reset test, flow slack and routing | | not built yet | | |
 
 Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
@@ -74,9 +75,9 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 | `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
 | `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
 | `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |
-| `make noise` | not built yet: it stops with a message and exits 2 |
+| `make noise N=32` | noise bench at tt: white and slow noise from .noise, then the model's resolution at 1 and 32 conversions (an estimate, doc/noise.md); N other than 32 reruns the model for means of N codes (about 2.5 min) |
 
-A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0) stops with a message before anything runs.
+A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0, N=0) stops with a message before anything runs.
 
 The sign-off is `signoff`, a command installed on the machine (`signoff help`). The project needs it, ngspice 45
 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, GNU make and patch, and
@@ -118,8 +119,9 @@ DAC holds test_code and decision gives each cycle's raw result. A change of test
 | code[7:0], valid | out | last result, valid high in cycle 9 |
 | decision | out | raw comparator decision of each cycle |
 
-doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/failures/ has a short
-note for each design failure met, with its cause and fix.
+doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/noise.md gives the
+method and figures of the noise bench. doc/failures/ has a short note for each design failure met, with its
+cause and fix.
 
 ## Repository
 
