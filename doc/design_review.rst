@@ -55,7 +55,8 @@ Findings of the plan review
      - A low-frequency noise limit of 0.2 LSB gives a resolution gain of 3.5 to 3.9, under the limit of 4.
      - medium
      - Low-frequency noise at most 0.12 LSB and white noise at least 0.9 LSB at every corner.
-     - not built yet: the noise bench (listed in signoff/pending)
+     - noise bench, rows white_noise_low, white_noise_high and slow_noise at every corner (doc/noise.md); slow_noise
+       is missed and listed in signoff/pending
    * - R7
      - valid pulsed only on a changed code, so 32 strobes spanned 44 conversions. A test_mode change
        mid-conversion could mark a partial conversion.
@@ -170,7 +171,8 @@ Findings of the first cut's review
        low and pass a design that misses the resolution.
      - medium
      - The noise bench integrates over the real decision window and adds the sampled kT/C.
-     - not built yet: the noise bench (listed in signoff/pending)
+     - noise bench: kT/C from the pair's capacitance and the latch's g, reset switch taken out of the .noise sum
+       (doc/noise.md)
 
 Untrimmed spread by source
 --------------------------
