@@ -44,7 +44,7 @@ from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (
 | core start-up after 1 us and 100 us ramps (us) | at most 20 | 16.4 | 17.3 | 15.4 |
 | core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
 | I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
-| resolution at 32 conversions, its gain, model agreement | 0.2 K, 4, 1 LSB | not built yet | | |
+| resolution at 32 conversions, its gain, white and slow noise, model agreement | 0.2 K, 4, 0.9 to 2.2 LSB, 0.12 LSB, 1 LSB | not in this CI run | | |
 
 Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
 rows are missed because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at
@@ -77,9 +77,9 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 | `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
 | `make flow` | places and routes sar_logic with OpenROAD-flow-scripts into build/flow, then prints its slack, route violations and core area |
 | `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |
-| `make noise` | not built yet: it stops with a message and exits 2 |
+| `make noise N=32` | noise bench at tt: white and slow noise from .noise, then the model's resolution at 1 and 32 conversions (an estimate, doc/noise.md); N other than 32 reruns the model for means of N codes (about 2.5 min) |
 
-A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0) stops with a message before anything runs.
+A bad argument (CODE=0x1FF, T1 equal to T2, SEEDS=0, N=0) stops with a message before anything runs.
 
 The sign-off is `signoff`, a command installed on the machine (`signoff help`). The project needs it, ngspice 45
 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME,
@@ -137,8 +137,9 @@ block. The flow bench (signoff/tustempsar.toml) runs it afresh in about a minute
 
 These figures are from `signoff sim` of the flow bench, not from a CI run.
 
-doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/failures/ has a short
-note for each design failure met, with its cause and fix.
+doc/design_review.rst keeps the findings of the plan's review and what covers each. doc/noise.md gives the
+method and figures of the noise bench. doc/failures/ has a short note for each design failure met, with its
+cause and fix.
 
 ## Repository
 
