@@ -17,7 +17,7 @@ module tustempsar_model (
     // +model_table=FILE       lines of "temperature i_ptat i_off i_fs", currents in A at the comparator ports
     // +model_threshold=LSB    I_B - I_A at which the decision changes (0.5 plus the comparator's own offset)
     // +model_white=LSB        rms white noise per decision
-    // +model_slow=LSB         rms of the noise below 1/(64 us)
+    // +model_slow=LSB         rms of the noise below 1/(2*64 us), which a mean of 32 codes does not average
     // +model_slow_us=US       correlation time of the slow term
     // +model_seed=N
     string  table_file;
