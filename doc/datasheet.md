@@ -2,11 +2,40 @@
 
 tustempsar converts die temperature to an 8-bit code every 2 us (ten cycles of a 5 MHz clock) in IHP SG13G2.
 It runs from a 3.0 to 3.6 V analog rail and a 1.2 V logic rail over -20 to 80 C. The mean of 32 codes, taken
-off-chip, is the temperature reading; thermal noise at the comparator dithers the last decisions so that the
-mean resolves below one code.
+off-chip in 64 us, is the temperature reading. Thermal noise at the comparator dithers the last decisions of
+each conversion, so the mean resolves well below one code.
 
-Every figure below names the run that made it. The characteristics table is the first cut's run; the README's results table gives the later CI run with the core extracted. None comes
-from the model, which is not built yet.
+## Design
+
+A bipolar core makes a PTAT current from the difference of two base-emitter voltages (a 1:8 npn13G2 pair, drawn
+as 8 and 64 single-emitter devices in common centroid) and a reference current I_REF with a slightly positive
+slope. NMOS cascode mirrors copy the PTAT current to the comparator's input a (I_A) and the DAC's output to its
+input b (I_B). The DAC is a PMOS cascode current-steering array, split 4 + 4 through a 4:1 mirror, with an offset
+branch I_OFF, and every weight is a fixed fraction of I_REF. A reset-then-latch current comparator decides
+whether I_A or I_B is larger, and a SAR register in sg13g2 standard cells walks the DAC to I_A in eight
+decisions. Nine level shifters take the trial code and the latch phase from 1.2 V to 3.3 V. There is no
+operational amplifier. Every signal between the blocks is a current.
+
+| block | function |
+|---|---|
+| bipolar_core | PTAT cell with base-current recovery, CTAT cell, static start-up, PMOS cascode outputs for I_PTAT, I_REF and a bias copy |
+| interface_mirrors | NMOS cascode mirrors A (I_PTAT), B (DAC output) and dacref (I_REF to the DAC) |
+| current_dac | 8-bit PMOS cascode DAC with the offset branch |
+| current_comparator | reset-then-latch current comparator with a half-LSB current on A and its dummy on B |
+| level_shifter | cross-coupled 1.2 to 3.3 V shifter, nine copies |
+| sar_logic | SAR and forced-code control, SystemVerilog on sg13g2_stdcell, placed and routed |
+
+## Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| avdd, dvdd, vss | supply | | 3.3 V (3.0 to 3.6 V), 1.2 V, common ground |
+| clk | in | dvdd | 5 MHz, ten cycles a conversion |
+| rst_n | in | dvdd | asynchronous reset, active low |
+| test_mode | in | dvdd | 0 for conversions, 1 for forced-code mode |
+| test_code[7:0] | in | dvdd | DAC code held in forced-code mode |
+| code[7:0], valid | out | dvdd | last result; valid is high in cycle 9 of every whole conversion |
+| decision | out | dvdd | the comparator's decision of each cycle, registered |
 
 ## Transfer function
 
@@ -14,34 +43,28 @@ The code is the SAR's approximation of
 
     ideal = 256 * (I_PTAT - I_OFF) / I_FS
 
-with I_PTAT, I_OFF and I_FS as seen at the comparator's inputs. I_FS is 256/255 of I_B(0xFF) - I_B(0x00).
-The comparator's threshold sits at +0.5 LSB, so the code rounds the ideal code. One code is about 0.5 K.
+with the currents as seen at the comparator's inputs and I_FS taken as 256/255 of I_B(0xFF) - I_B(0x00). The
+comparator's threshold sits at +0.5 LSB, so the code is the rounded ideal code. 256 codes span about 128 K, so
+one code is about 0.5 K and code 0 falls near -34 C.
 
 ![transfer at tt](transfer_tt.png)
 
-The plot is drawn by doc/plot_transfer.py from the DC trim bench at tt (`make trim T1=0 T2=60`): the code of a
-SAR walk over the measured DAC bit weights against the ideal code, and the error left after the two-point trim.
-The -0.44 C at -20 C is one code lost where the ideal code (28.50) sits on a rounding boundary and the LSB
-segment is 0.5 % heavy.
-
-## Characteristics
-
-Schematic figures of one `signoff run` on 2026-12-23 (the results table of the README gives the same run at
-every corner). The corners are slow (ss, 3.0 V, -20 C), tt (3.3 V, 27 C) and fast (ff, 3.6 V, 80 C).
+The plot is drawn by doc/plot_transfer.py from one nominal run of the trim bench at tt
+(`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0` at commit 315a672, extracted core). It shows
+the code of a SAR walk over the DAC's measured bit weights, with the comparator's threshold found by a transient
+search in the same run, against the ideal code, and the error left after the 0/60 C trim.
 
 | parameter | slow | tt | fast | unit |
 |---|---|---|---|---|
-| code at -20 C | 27 | 29 | 30 | |
-| code at 27 C | 120 | 123 | 125 | |
-| code at 80 C | 225 | 229 | 232 | |
-| error against the ideal code, worst of three temperatures | 0.47 | 0.36 | 0.48 | LSB |
-| slope, 80 C less -20 C over 100 K | 1.98 | 2.00 | 2.02 | codes/K |
-| analog power during conversion, 27 C | 50.3 | 64.8 | 83.3 | uW |
-| trimmed error, 0/60 C trim, worst of 20 seeds | 0.85 | 1.02 | 0.76 | C |
-| untrimmed code sigma at 80 C, 20 seeds | 11.3 | 11.2 | 10.9 | codes |
-| start-up, worst of 1 us and 100 us supply ramps | 9.6 | 7.3 | 6.6 | us |
-| resolution at 32 conversions | | not built yet | | K rms |
+| code at -20 C | 26 | 29 | 30 | |
+| code at 80 C | 225 | 230 | 232 | |
+| code span, 80 C less -20 C | 199 | 201 | 202 | codes |
+| code against the ideal code, worst of -20, 27 and 80 C | 0.45 | 0.47 | 0.38 | LSB |
+| forced-code decision step at the ideal code -2 and +2 | 1 | 1 | 1 | |
 
+These are whole-circuit transistor figures (the core extracted, the other analog blocks schematic, the logic's
+gate netlist co-simulated in Icarus) of the CI run named in the README's results table. The corners are slow
+(ss, 3.0 V, -20 C), tt (3.3 V, 27 C) and fast (ff, 3.6 V, 80 C).
 
 ## Trim
 
@@ -50,21 +73,67 @@ and c2 at T2, the temperature is
 
     T = T1 + (code - c1) * (T2 - T1) / (c2 - c1)
 
-`make trim T1= T2=` runs this on the DC trim bench and prints the worst residual over -20 to 80 C with the
+`make trim T1= T2=` runs this on the DC trim bench and prints the worst residual over -20 to 80 C, with the
 rounding of an ideal quantiser taken out. The untrimmed code must stay inside 0 to 255 at both ends, because a
 clipped code cannot be trimmed.
+
+![trimmed error of 20 seeds](trim_seeds.png)
+
+The plot is drawn by doc/plot_trim.py from the trim runs of the CI run at commit a02c5fd (20 mismatch seeds at
+each corner, extracted core, comparator threshold searched in each run). 19 of the 20 seeds stay within 0.85 C
+at every corner. Seed 9 does not: its core, mirror B and comparator errors add to about +37 codes, its 80 C code
+clips at 255, and the trim then reads 80 C up to 5.6 C low. The trimmed-error row (2.0 C) is therefore missed,
+and so is the rule that the mean plus 3 sigma of the untrimmed 80 C code stays at or below 255. The comparator's
+threshold (about 7 codes, 1 sigma) and mirror B (about 7 to 8 codes) are the two largest terms of that spread
+(doc/design_review.rst, untrimmed spread by source).
+
+## Resolution
+
+ngspice devices make no noise in a transient, so the resolution comes from the SystemVerilog model
+(rtl/tustempsar_model.sv) with noise figures estimated from `.noise` of the circuit at the start of a decision,
+integrated over the decision window with the sampled kT/C of the reset release added (doc/noise.md).
+
+![resolution against N](resolution_tt.png)
+
+The plot is drawn by doc/plot_resolution.py from the noise bench's run at tt at commit b0d51a8
+(`signoff sim signoff/tustempsar.toml noise --corner tt --samples 0`), 200 blocks of 64 conversions at each of ten
+temperatures. Averaging follows 1/sqrt(N) up to about 8 conversions. Beyond that the noise below 7.8 kHz, which the
+mean does not average, flattens it.
+
+| parameter | slow | tt | fast | unit |
+|---|---|---|---|---|
+| white noise per decision, -20 / 27 / 80 C, kT/C included | 1.78 / 1.93 / 2.05 | 1.78 / 1.93 / 2.06 | 1.80 / 1.95 / 2.09 | LSB rms |
+| noise below 7.8 kHz, worst of the three temperatures | 0.205 | 0.199 | 0.192 | LSB rms |
+| resolution, one conversion | 0.784 | 0.775 | 0.779 | K rms |
+| resolution, mean of 32 conversions | 0.155 | 0.153 | 0.156 | K rms |
+| resolution gain, one over 32 | 5.05 | 5.07 | 5.01 | |
+
+These are model estimates from the noise bench at commit b0d51a8. The resolution meets 0.2 K with a gain above 4
+at every corner and misses the 0.15 K stretch by a little. The noise below 7.8 kHz misses its own 0.12 LSB budget
+at every corner. Two thirds of it at 100 Hz is the flicker noise of the comparator's 1u x 4u p-latch pair.
 
 ## Test mode
 
 With test_mode high the DAC holds test_code from the next clock edge and decision gives the comparator's result
-of every cycle. valid stays low. A tester steps test_code to find the code where decision changes, and checks
-monotonicity without temperature steps. `make testmode CODE=0x80` runs one forced code on the whole circuit.
-A change of test_mode restarts the sequence at cycle 0, and the first valid code follows a whole conversion.
+of every cycle, one edge later. valid stays low. A tester steps test_code to find the code where decision
+changes, and checks monotonicity without temperature steps. `make testmode CODE=0x80` runs one forced code on
+the whole circuit. A change of test_mode restarts the sequence at cycle 0, and the first valid code follows a
+whole conversion.
 
 ## Power and area
 
-Analog power during conversion is given in the table above. Only the bipolar core is drawn so far. It takes
-263 um x 290 um (76,300 um2, the bipolar_core.area_um2 figure of `signoff run signoff/core.toml`), against the
-6,500 um2 budgeted, because its 119 mirror units of 0.5u x 40u and the 0.5u x 200u start-up pull-up set the
-width of their rows. doc/bipolar_core_layout.md describes its floorplan. The architecture budgets 5,000 um2 for
-the DAC, 2,000 um2 for the mirrors, 1,000 um2 for the comparator and shifters and 3,000 um2 for the logic.
+The analog rail draws 65.1 uW during conversion at tt (3.3 V, 27 C), against 120 uW, in the convert bench of the
+CI run named in the README.
+
+| block | area (um2) | source |
+|---|---|---|
+| bipolar_core | 76,300 (263 x 290 um) | drawn, layout/bipolar_core.py |
+| sar_logic | 3,456 core area, in a 96.5 x 96.5 um die | placed and routed, flow/orfs.py |
+| current_dac | 5,000 | estimate, not drawn |
+| interface_mirrors | 2,000 | estimate, not drawn |
+| current_comparator and level shifters | 1,000 | estimate, not drawn |
+
+The core is far above the 6,500 um2 that the architecture budgets, because its 119 mirror units of 0.5u x 40u
+and the 0.5u x 200u start-up pull-up set the width of their rows (doc/bipolar_core_layout.md). The logic's area
+is the flow bench's core area from `signoff sim signoff/tustempsar.toml flow`. The other blocks are the
+architecture's budgets, not drawn.
