@@ -50,7 +50,8 @@ Findings of the plan review
        four, and a model without the +0.5 LSB threshold differs by 1 LSB half of the time.
      - medium
      - Agreement runs the model with its noise off and with the threshold.
-     - not built yet: the agreement bench comes with the model (listed in signoff/pending)
+     - agreement bench at every corner: the model's codes with noise off and the +0.5 LSB threshold, on a DC
+       sweep of the same corner, against one whole-circuit conversion at -20, 27 and 80 C
    * - R6
      - A low-frequency noise limit of 0.2 LSB gives a resolution gain of 3.5 to 3.9, under the limit of 4.
      - medium
