@@ -16,11 +16,11 @@ class DeckError(Exception):
 
 
 def subcircuit_lines(text, name):
-    """Instance lines of one subcircuit, with continuation lines joined."""
+    """Instance lines of one subcircuit, with continuation lines joined and end-of-line comments dropped."""
     lines = []
     inside = False
     for line in text.splitlines():
-        words = line.split()
+        words = line.split(";")[0].split()
         if not words:
             continue
         if words[0].lower() == ".subckt":

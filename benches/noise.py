@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import characterise  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 import whole_circuit  # noqa: E402
 
@@ -158,32 +159,10 @@ def interpolate(points, temperature):
 
 # NETLIST
 
-def subcircuit_words(text, name):
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        words = line.split(";")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+") and lines:
-            lines[-1] += " ".join(words)[1:].split()
-        else:
-            lines.append(words)
-    return lines
-
-
 def comparator_devices(text):
     """ngspice names of the reset switch (between a and b) and of the cross-coupled PMOS pair on pa and pb."""
     reset, latch = [], []
-    for words in subcircuit_words(text, "current_comparator"):
+    for words in loop.subcircuit_lines(text, "current_comparator"):
         if len(words) < 6 or words[5].lower() not in ("sg13_hv_nmos", "sg13_hv_pmos"):
             continue
         drain, gate, source = words[1:4]
