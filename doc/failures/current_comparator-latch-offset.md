@@ -33,8 +33,82 @@ Scaling the n-latch with the p-latch helps less than the p-latch alone suggests.
 6.4 LSB, and the nominal threshold at slow and -20 C fell to -0.54 LSB, outside the threshold budget. Its cause
 was not looked into.
 
+The figures above come from scratch copies of the trim deck (codes 0 and 255 only, the -20 C search), run with
+ngspice on the schematic; they are not kept.
+
+## Phi2 from the p-latch's regeneration
+We tried to let phi2 fall as soon as the p-latch has resolved, with the ramp kept as a time-out (design review,
+finding D2). A 0.5u x 2u PMOS on each of pa and pb fed a 1:1 bias copy, and a small PMOS on each sense node
+pulled det high when either latch node had risen about 0.5 V, so the existing det chain ended phi2.
+
+The detector never fired before the time-out. With the 1u x 8u pair below, the p-latch nodes were only 0.31 V
+apart 20 ns after phi with 300 LSB on the inputs, and phi2 still fell from the ramp at 32 ns. Near the threshold
+the p-latch cannot resolve on its own in any case, because the threshold is the input at which the p-latch
+hands the n-latch just the n-latch's own offset. phi2 then always comes from the time-out, so the n-latch's share
+of the offset is set by the p-latch gain reached at the time-out and not by a detector. With the 1u x 4u pair the
+detector only added load on det and delayed phi2 by 2.4 ns. It is not kept.
+
+## Longer pair, larger n-latch, longer time-out
+What does move the offset is the pair's length, the n-latch's area and the time-out. The sizes tried were:
+
+| device | was | now |
+|---|---|---|
+| p-latch pair and dump diodes | 1u x 4u | 1u x 8u |
+| n-latch pair | 1u x 1u | 2u x 2u |
+| ramp capacitor | 3.3u x 3.3u | 3.6u x 3.6u |
+
+A longer pair lowers the threshold mismatch as 1/L at the same W/L, but headroom on nodes a and b limits W/L,
+and the regeneration time constant grows with the gate area. At 1u x 8u the pair moves 0.5 V only after about
+30 ns even with 300 LSB on the inputs. The time-out can grow only as far as the decision time at slow allows.
+
+Scratch block bench of the comparator alone, ideal input currents through NMOS mirrors, 425 nA bias, tt, 27 C,
+nine seeds each, threshold found to 0.25 LSB:
+
+| p-latch | n-latch | ramp | sigma (LSB) |
+|---|---|---|---|
+| 1u x 4u | 1u x 1u | 3.3u | 4.6 |
+| 1u x 4u, with detector | 1u x 1u | 3.3u | 6.3 |
+| 1u x 8u, with detector | 2u x 2u | 4.0u | 3.2 |
+| 1u x 8u, with detector, pair matched | 2u x 2u | 4.0u | 1.5 |
+| 1.5u x 8u, with detector | 2u x 2u | 4.0u | 3.1 |
+
+The seeds draw different devices in each variant, so nine seeds separate only large steps. With the 4.0u ramp
+the n-latch decided 67 ns after phi at slow (ss, 3.0 V, -20 C, 0.5 LSB from the threshold), too close to the
+70 ns the cycle allows, so the ramp is 3.6u. With it, and without the detector, phi2 falls 30 ns after phi at
+tt and 38 ns at slow, and the n-latch decides at 55 ns in the slow case above.
+
+The trim bench at tt over 20 seeds, with these sizes, gives:
+
+| | -20 C | 80 C |
+|---|---|---|
+| sigma of the offset (LSB) | 3.86 | 4.86 |
+| mean of the offset (LSB) | -0.10 | -0.07 |
+| range (LSB) | -7.27 to 7.31 | -9.38 to 9.58 |
+
+Seed 6 stopped at 80 C with "timestep too small" in the transient operating point, so the 80 C figures hold 19
+seeds. It was not rerun, and whether the earlier sizes stop on it too was not checked. The nominal threshold,
+in LSB, stays within 0.1 LSB of +0.5 LSB at tt and slow and reaches the edge at fast:
+
+| corner | -20 C | 80 C |
+|---|---|---|
+| tt | 0.58 | 0.57 |
+| slow | 0.56 | 0.52 |
+| fast | 0.60 | 0.60 |
+
+The convert bench gives a code error of 0.45 LSB at tt (0.47 before), 0.44 LSB at slow and 0.39 LSB at fast.
+The testmode bench gives a decision step of 1 at tt and slow.
+
 ## Status
-Open. The p-latch must be sized together with the n-latch (1u x 1u now, 7 mV um over 1 um) and the phi2 delay,
-and the decision time checked at every corner. Until then the comparator is one of the two largest terms of the
-untrimmed spread, with mirror B. Figures come from scratch copies of the trim deck (codes 0 and 255 only, the -20 C search),
-run with ngspice on the schematic; they are not kept.
+Open. With the sizes tried the offset sigma fell from 6.9 and 7.4 LSB to 3.9 and 4.9 LSB, but it is still above
+the 3 LSB of the spread budget. The block keeps its 1u x 4u p-latch, 1u x 1u n-latch and 3.3u ramp for now,
+because the new sizes were not yet run with mismatch at slow and fast, nor in the settling, noise and agreement
+benches, and one seed stopped in the trim search. The hot end is worse, for a reason not looked into. Within this
+topology the p-latch mismatch and its regeneration time trade against each other through the gate area, so a
+further step needs a time-out that follows the latch's own time constant across corners, or a preamplifier
+ahead of the latch. Until then the comparator and mirror B remain the two largest terms of the untrimmed spread.
+
+The 20-seed figures come from `signoff sim signoff/tustempsar.toml trim --corner tt --samples 20 -j 3` on the
+schematic (extracted bipolar core). The nominal thresholds come from copies of that deck with the
+kit's mismatch switched off and the corner's models, supply and temperature. The block-bench figures come from
+scratch decks that are not kept. Slow and fast were not run with mismatch, and the convert and testmode
+benches only at the corners named.
