@@ -124,10 +124,13 @@ mainly the latch, and a larger latch pair is the first thing to try against it. 
 
 ## Planted fault
 
-tests/faults/comparator_latch_short.patch enters the p-latch pair at l=0.45u instead of 4u. On a copy with the
-patch applied, `signoff sim signoff/tustempsar.toml noise --corner tt --out /tmp/noise-fault-sim` gave C 21 fF,
-g 16 uS and tau 1.35 ns, white noise of 5.35 to 6.48 LSB and slow noise of up to 1.05 LSB, and resolution_32_k of
-0.54 K, so the resolution row fails as the [[fault]] entry expects (white_noise_high and slow_noise fail too).
+tests/faults/comparator_latch_short.patch enters the p-latch pair at l=1u instead of 4u. On a copy with the
+patch applied, `signoff sim signoff/tustempsar.toml noise --corner C --samples 0` at tt, slow and fast gave white
+noise of 3.70 to 4.22 LSB, slow noise of 0.48 to 0.53 LSB and resolution_32_k of 0.314 to 0.320 K, so the
+resolution row fails at every corner as the [[fault]] entry expects (white_noise_high and slow_noise fail too).
+An earlier version of the patch entered l=0.45u. It failed the row at tt and slow, but at fast the DC sweep of
+the faulted circuit found no operating point at -30 C, so the fault gave no value there and was not counted as
+caught.
 
 ## Use
 
