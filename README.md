@@ -23,40 +23,49 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-The figures come from one `.ci/run` on a fresh clone of commit a02c5fd on 2026-12-23 (35.7 min of wall time on
-8 cores): signoff/core.toml ended in SIGNOFF PASS and signoff/tustempsar.toml in SIGNOFF OPEN. The core is the
-extracted netlist of its layout in every bench that holds it, the other blocks are schematics, and nothing comes
-from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast
-(ff, 3.6 V, 80 C).
+The figures come from one `.ci/run` on a fresh clone of commit 38de427 on 2026-12-23 (54.2 min of wall time on
+8 cores, against the 30 min aimed at): signoff/core.toml ended in SIGNOFF PASS, and signoff/tustempsar.toml in
+SIGNOFF FAIL, because the planted model fault of that commit gave no value at the fast corner (its DC sweep
+found no operating point). Every row was as listed in signoff/pending. The fault was changed after that run (l=1u
+in place of 0.45u, doc/noise.md) and checked with `signoff run signoff/tustempsar.toml --only faults`, not with a
+whole CI run. The core is the extracted netlist of its layout in every bench that holds it, the other analog
+blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the resolution
+rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+-20 C) and fast (ff, 3.6 V, 80 C).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.47 | 0.45 | 0.38 |
+| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.47 | | 0.38 (least) |
 | codes at -20 / 80 C | at least 8 / at most 247 | 29 / 230 | 26 / 225 | 30 / 232 |
-| code span, 80 C less -20 C | at least 180 | 201 | 199 | 202 |
+| code span, 80 C less -20 C | at least 180 | | 199 | 202 (greatest) |
 | forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
 | analog power during conversion, 27 C (uW) | at most 120 at tt | 65.1 | | |
-| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 | 4.68 (missed) | 2.89 (missed) | 5.63 (missed) |
-| trimmed error, the other 19 seeds (C) | | 0.84 | 0.78 | 0.77 |
+| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 | | | 5.63 (missed, seed 9) |
 | mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | | -10.5 (missed) | |
 | mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | | | 270.7 (missed) |
-| supply shift over 3.0 to 3.6 V, 27 C, core with the mirrors (C) | at most 0.5 | 0.0016 | 0.0012 | 0.0032 |
-| core start-up after 1 us and 100 us ramps (us) | at most 20 | 16.4 | 17.3 | 15.4 |
-| core loop phase margin (deg) | at least 45 | 54.6 | 56.1 | 49.7 |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 |
+| core start-up after 1 us and 100 us ramps (us) | at most 20 | | 17.3 | |
+| core loop phase margin (deg) | at least 45 | | | 49.7 |
 | I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
-| resolution at 32 conversions, its gain, white and slow noise, model agreement | 0.2 K, 4, 0.9 to 2.2 LSB, 0.12 LSB, 1 LSB | not in this CI run | | |
+| resolution at 32 conversions, model (K rms) | at most 0.2 | 0.153 | | 0.156 |
+| resolution gain, one over 32 conversions, model | at least 4 | 5.07 | | 5.01 |
+| white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.78 (least) | 2.09 (greatest) |
+| noise below 7.8 kHz, worst of -20/27/80 C (LSB) | at most 0.12 (own row) | 0.199 (missed) | 0.205 (missed) | 0.192 (missed) |
+| model against transistors, -20/27/80 C (LSB) | at most 1 | 1 | | 0 (least) |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| routed logic: setup slack, hold slack (ns), route violations | at least 0, 0, at most 0 | 59.5, 0.178, 0 | | |
 
-Blank cells are corners that are met and not the worst; the worst of the three is given. The trim and spread
-rows are missed because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at
-255, and the comparator's threshold and mirror B are far above their spread budgets (doc/design_review.rst,
-untrimmed spread by source). signoff/pending lists them with every open part.
+A blank cell is a corner that is met and neither the worst nor the best. The trim and spread rows are missed
+because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at 255, and the
+comparator's threshold and mirror B are far above their spread budgets (doc/design_review.rst, untrimmed spread
+by source). The other 57 trim runs are within 0.85 C. The noise below 7.8 kHz is mostly the flicker noise of
+the comparator's 1u x 4u p-latch pair. signoff/pending lists every miss with its reason.
 
-The logic bench and its reset test came after that run. `signoff sim signoff/tustempsar.toml logic` on the RTL
-gives no failed check and no unknown output sample, in about 2 s.
-
-The convert bench took 4.2 to 4.5 min of ngspice analysis time a corner in that run (one thread a run, three
-processes a corner), against 31.8 min before the logic was co-simulated and the phi2 detector fixed. The trim
-bench runs 20 seeds at three corners, about 2.5 min a run.
+The trim bench is about four fifths of the CPU time of a CI run: 60 runs of about 3 min at one thread, in which
+each of 12 analyses solves its operating point from zero by gmin stepping and each comparison of the threshold
+search is a 200 ns transient of about 700 devices. The convert bench took 4.2 to 4.5 min of ngspice analysis
+time a corner, the agreement bench repeats those conversions with a 20 s DC sweep, and the noise bench takes
+about 2.3 min a corner.
 
 ## Use
 

@@ -79,7 +79,7 @@ clipped code cannot be trimmed.
 
 ![trimmed error of 20 seeds](trim_seeds.png)
 
-The plot is drawn by doc/plot_trim.py from the trim runs of the CI run at commit a02c5fd (20 mismatch seeds at
+The plot is drawn by doc/plot_trim.py from the trim runs of the CI run at commit 38de427 (20 mismatch seeds at
 each corner, extracted core, comparator threshold searched in each run). 19 of the 20 seeds stay within 0.85 C
 at every corner. Seed 9 does not: its core, mirror B and comparator errors add to about +37 codes, its 80 C code
 clips at 255, and the trim then reads 80 C up to 5.6 C low. The trimmed-error row (2.0 C) is therefore missed,
