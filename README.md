@@ -27,8 +27,8 @@ The figures come from one `.ci/run` on a fresh clone of commit 38de427 on 2026-1
 8 cores, against the 30 min aimed at): signoff/core.toml ended in SIGNOFF PASS, and signoff/tustempsar.toml in
 SIGNOFF FAIL, because the planted model fault of that commit gave no value at the fast corner (its DC sweep
 found no operating point). Every row was as listed in signoff/pending. The fault was changed after that run (l=1u
-in place of 0.45u, doc/noise.md) and checked with `signoff run signoff/tustempsar.toml --only faults`, not with a
-whole CI run. The core is the extracted netlist of its layout in every bench that holds it, the other analog
+in place of 0.45u, doc/noise.md) and checked only by running the noise bench on a patched copy at every corner,
+not by signoff's fault check or a whole CI run. The core is the extracted netlist of its layout in every bench that holds it, the other analog
 blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the resolution
 rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
 -20 C) and fast (ff, 3.6 V, 80 C).
