@@ -1,4 +1,4 @@
-* bipolar_core alone: supply shift with the mirrors' input devices as load
+* bipolar_core alone: supply shift with the comparator's input devices as load
 
 * SUPPLY
 Vdd avdd 0 {vdd}
@@ -7,13 +7,16 @@ Vdd avdd 0 {vdd}
 Xcore avdd 0 ptat ref bias bipolar_core
 
 * NEXT STAGES
-* The input devices of the interface mirrors and the comparator's bias diode, placed in the bench so that the
-* drawn core is the only block: its outputs sit at the voltages they see in the converter.
-XMptat_casc ptat ptat ptat_mid 0 sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMptat ptat_mid ptat_mid 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The comparator's input cascode, latch device and bias input, and the reference input of the interface
+* mirrors, placed in the bench so that the drawn core is the only block: its outputs sit at the voltages
+* they see in the converter.
+XMcascode ptat_latch bias ptat ptat sg13_hv_pmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMlatch ptat_latch ptat_latch ptat_source 0 sg13_hv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XRlatch ptat_source 0 0 rppd w=0.5u l=40u b=11
 XRref ref ref_gate 0 rppd w=0.5u l=40u b=15
 XMref ref_gate ref_gate 0 0 sg13_hv_nmos w=4u l=40u ng=4 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMbias bias bias 0 0 sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u
+XRlift bias bias_gate 0 rppd w=0.5u l=40u b=27
+XMbias bias_gate bias_gate 0 0 sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u
 
 Rtemp avdd 0 1meg ; reads the run temperature
 .probe i(xcore:3) i(xcore:4)

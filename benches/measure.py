@@ -64,9 +64,16 @@ def ideal_code(i_a, i_b_low, i_b_high):
 
 
 def port_current(value):
-    """The comparator sources its input currents, so .probe reads them negative."""
+    """The comparator sinks the core's and the DAC's currents, so .probe reads them positive."""
+    if value <= 0:
+        raise MeasureError(f"comparator input current {value:.4g} A does not flow into the comparator")
+    return value
+
+
+def sourced_current(value):
+    """The core sources its outputs, so .probe reads them negative at its ports."""
     if value >= 0:
-        raise MeasureError(f"comparator input current {value:.4g} A does not flow into the mirrors")
+        raise MeasureError(f"current {value:.4g} A does not flow out of the core")
     return -value
 
 
@@ -222,16 +229,13 @@ def trim_points(table, thresholds):
 
 def block_ratios(table, key):
     """Current ratio of each block of the signal path at one temperature, from the port currents at code 0."""
-    i_ptat = port_current(need(table, key, "i_ptat"))
-    i_ref = port_current(need(table, key, "i_ref"))
-    i_a = port_current(need(table, key, "i_a"))
+    i_ptat = sourced_current(need(table, key, "i_ptat"))
+    i_ref = sourced_current(need(table, key, "i_ref"))
     i_b_zero = port_current(need(table, key, "i_b_0"))
+    i_b_full = port_current(need(table, key, "i_b_255"))
     i_dacref = sunk_current(need(table, key, "i_dacref"))
-    i_dac_zero = sunk_current(need(table, key, "i_dac_0"))
-    i_dac_full = sunk_current(need(table, key, "i_dac_255"))
-    return {"core": i_ptat / i_ref, "mirror_a": i_a / i_ptat, "mirror_b": i_b_zero / i_dac_zero,
-            "dacref": i_dacref / i_ref, "offset": i_dac_zero / i_dacref,
-            "full_scale": full_scale(i_dac_zero, i_dac_full) / i_dacref}
+    return {"core": i_ptat / i_ref, "dacref": i_dacref / i_ref, "offset": i_b_zero / i_dacref,
+            "full_scale": full_scale(i_b_zero, i_b_full) / i_dacref}
 
 
 def trim_key(table, temperature):

@@ -7,9 +7,9 @@ vdvdd dvdd 0 {vlogic}
 vvss vss 0 0
 
 * SIGNAL PATH
-xcore avdd vss ptat ref bias bipolar_core
-xmirrors avdd vss ptat ref dac ina inb dacref interface_mirrors
-xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 dac current_dac
+xcore avdd vss ina ref bias bipolar_core
+xmirrors avdd vss ref dacref interface_mirrors
+xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb current_dac
 xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
 cdecision comparison 0 5f
 
@@ -46,7 +46,7 @@ xshift0 avdd dvdd vss trial_0 d0 db0 level_shifter
 set num_threads=1
 save xcomparator:b#branch
 tran 2n 3.5u 0 1n
-let i_b = -xcomparator:b#branch
+let i_b = xcomparator:b#branch
 
 * END CODES OF THE STEPS, SETTLED AFTER 1 US
 meas tran ib_80 find i_b at=0.495u

@@ -1,20 +1,19 @@
-* bipolar_core supply shift with the interface mirrors as load
+* bipolar_core supply shift with the comparator and the interface mirrors as load
 
 * SUPPLY
 Vdd avdd 0 {vdd}
 
 * CORE AND MIRRORS
 Xcore avdd 0 ptat ref bias bipolar_core
-Xmirrors avdd 0 ptat ref dac a b dacref interface_mirrors
+Xmirrors avdd 0 ref dacref interface_mirrors
+Xcomparator avdd 0 dvdd ptat b 0 bias decision current_comparator
+Vdvdd dvdd 0 1.2
 
 * NEXT STAGES
-* Comparator inputs and the DAC reference are PMOS diodes, the comparator bias input is an NMOS diode, and the
-* DAC output is a current near the middle of its range.
-XMa a a avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb b b avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The comparator sits in reset (phi low) with a current near the middle of the DAC's range on its B input,
+* and the DAC reference is a PMOS diode.
 XMdacref dacref dacref avdd avdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbias bias bias 0 0 sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Idac avdd dac 2u
+Idac avdd b 2u
 
 Rtemp avdd 0 1meg ; reads the run temperature
 .probe i(xcore:3) i(xcore:4)

@@ -13,9 +13,9 @@ vdvdd dvdd 0 {vlogic}
 vvss vss 0 0
 
 * SIGNAL PATH AND COMPARATOR
-xcore avdd vss ptat ref bias bipolar_core
-xmirrors avdd vss ptat ref dac ina inb dacref interface_mirrors
-xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 dac current_dac
+xcore avdd vss ina ref bias bipolar_core
+xmirrors avdd vss ref dacref interface_mirrors
+xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb current_dac
 xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
 cdecision comparison 0 5f
 
@@ -26,10 +26,10 @@ vphi phi_source 0 PULSE(0 {vlogic} 20n 1n 1n 99n 200n)
 rphi phi_source phi_logic 1k
 xshiftphi avdd dvdd vss phi_logic phi phib level_shifter
 
-* SEARCH CURRENT INTO THE B MIRROR INPUT
+* SEARCH CURRENT INTO THE COMPARATOR B INPUT
 * Open (1 POhm) during the DC sweeps; 10 MOhm from a set level during the search.
 vsearch search_source 0 0
-rsearch search_source dac {search_ohm}
+rsearch search_source inb {search_ohm}
 
 * DAC CODE
 vd7 d7 0 {b7*vdd}
@@ -53,8 +53,8 @@ vdb0 db0 0 {(1-b0)*vdd}
 * Some seeds stop on "timestep too small" in the core at phi2's edge; trtol=1 carries them through, as in the
 * convert deck.
 .options method=gear rshunt=1e12 gmin=1e-11 noinit trtol=1
-.probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:5) i(xmirrors:8)
-* The comparator sources its input currents, so .probe reads them negative; the figures negate them.
+.probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:4)
+* The comparator sinks its input currents and reads them positive; the core sources and reads negative.
 
 .control
 set num_threads=1
@@ -111,12 +111,6 @@ foreach code 0 1 2 4 8 16 32 64 128 255
       echo "trim $&temperature i_ref $&current"
       let current = xmirrors:dacref#branch[index]
       echo "trim $&temperature i_dacref $&current"
-      let current = xmirrors:dac#branch[index]
-      echo "trim $&temperature i_dac_0 $&current"
-    end
-    if $code = 255
-      let current = xmirrors:dac#branch[index]
-      echo "trim $&temperature i_dac_255 $&current"
     end
     let index = index + 1
   end
@@ -125,13 +119,13 @@ foreach code 0 1 2 4 8 16 32 64 128 255
   while place < 2
     let index = (const.search_temperatures[place] + 20)/5
     if $code = 0
-      let const.search_ia[place] = -xcomparator:a#branch[index]
-      let const.search_ib0[place] = -xcomparator:b#branch[index]
-      let const.search_vdac0[place] = v(dac)[index]
+      let const.search_ia[place] = xcomparator:a#branch[index]
+      let const.search_ib0[place] = xcomparator:b#branch[index]
+      let const.search_vdac0[place] = v(inb)[index]
     end
     if $code = 255
-      let const.search_ib255[place] = -xcomparator:b#branch[index]
-      let const.search_vdac255[place] = v(dac)[index]
+      let const.search_ib255[place] = xcomparator:b#branch[index]
+      let const.search_vdac255[place] = v(inb)[index]
     end
     let place = place + 1
   end
@@ -140,7 +134,7 @@ end
 
 * THRESHOLD SEARCH
 * At each search temperature the DAC holds the code just below the ideal code, and the search current into
-* the B mirror input sets I_B - I_A for each comparison of one transient. The run stops before each fall of
+* the comparator's B input sets I_B - I_A for each comparison of one transient. The run stops before each fall of
 * phi, reads the decision and moves the search current for the next comparison. The search steps out from
 * its start with doubling steps until the decision changes, then bisects to 1/8 LSB. The threshold is the
 * mean of the two closest opposite decisions, with I_A and I_B read at the comparator's ports in reset,
@@ -189,7 +183,7 @@ while place < 2
     let ia = xcomparator:a#branch[index]
     let ib = xcomparator:b#branch[index]
     let decided = v(comparison)[length(time) - 1]
-    let difference = (ia - ib)/lsb
+    let difference = (ib - ia)/lsb
     if decided > logic_v/2
       let low = trial
       let difference_low = difference

@@ -1,11 +1,15 @@
-.subckt current_comparator avdd vss dvdd a b phi bias decision
+.subckt current_comparator avdd vss dvdd a b phi cascode_gate decision
 
 * BIAS DIODE
+* The bias current enters at cascode_gate and drops 0.3 V across Rlift before the diode, which puts the
+* input cascodes' gates that far above the bias gate.
+XRlift cascode_gate bias vss rppd w=0.5u l=40u b=27 ; about 600 kOhm
+XCcascode cascode_gate vss cap_cmim w=12u l=12u ; with Rlift, filters the kick that phi gives the bias node
 * Sixteen 0.5u/4u fingers, so that a series stack of sixteen such units sinks bias/256.
 Xbias_dio bias bias vss vss sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u ; unit of the half-LSB ratio
 
-* HALF-LSB SINK ON A, DUMMY ON B
-Xhalf_1 a bias h1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 16 units in series give bias/256
+* HALF-LSB SINK ON B, DUMMY ON A
+Xhalf_1 b bias h1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 16 units in series give bias/256
 Xhalf_2 h1 bias h2 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xhalf_3 h2 bias h3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xhalf_4 h3 bias h4 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -21,7 +25,7 @@ Xhalf_13 h12 bias h13 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd
 Xhalf_14 h13 bias h14 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xhalf_15 h14 bias h15 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xhalf_16 h15 bias vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdummy_1 b vss g1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off copy, matches load and injection
+Xdummy_1 a vss g1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off copy, matches load and injection
 Xdummy_2 g1 vss g2 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdummy_3 g2 vss g3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdummy_4 g3 vss g4 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -37,6 +41,17 @@ Xdummy_13 g12 vss g13 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd
 Xdummy_14 g13 vss g14 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdummy_15 g14 vss g15 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdummy_16 g15 vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT CASCODES
+* Common-gate PMOS keep the core's and the DAC's output capacitance, which differ, off the latch, so both
+* sides settle alike in reset. Each sits in its own well tied to its source, so it drops little of
+* the DAC's headroom.
+Xcas_a ca cascode_gate a a sg13_hv_pmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+Xcas_b cb cascode_gate b b sg13_hv_pmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* The latch's common mode drifts through the window after the reset charge, and the cascodes pass a
+* little of that drift to their sources. A carries the core's 17 fF and B the DAC's 40 to 76 fF, so A gets
+* 40 fF more, which keeps the drift from reading as a difference of about 0.6 LSB.
+XCbalance a vss cap_cmim w=5.1u l=5.1u
 
 * PHI2 DELAY
 * The ramp node is held at avdd while phi is low and discharged by a bias copy after phi
@@ -65,8 +80,8 @@ Xphi2b_p phi2b phi2 avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.6
 Xphi2b_n phi2b phi2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RESET GATE, RSTB = NAND(PHIB, PHI2)
-* The reset closes only after phi2 is back high, so the n-latch is already cleared
-* and the SR latch never sees both inputs fall together.
+* The reset closes only after phi2 is back high, so the p-latch is already preset
+* and the SR latch never sees both inputs rise together.
 Xrstb_pa rstb phib avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrstb_pb rstb phi2 avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrstb_na rstb phib rstb_s vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -76,63 +91,67 @@ Xrst_p rst rstb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 Xrst_n rst rstb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RESET SWITCH
-* Every switch on the input nodes is a full transmission gate. A lone PMOS with its
-* well on avdd barely conducts at 1.3 V on ss at -20 C, and the node it feeds collapses.
-Xreset_p a rstb b avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xreset_n a rst b vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreset_p na rstb nb avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreset_n na rst nb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT STEERING
-Xin_ap a phi2b pa avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xin_an a phi2 pa vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xin_bp b phi2b pb avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xin_bn b phi2 pb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdump_ap a phi2 da avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdump_an a phi2b da vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdump_bp b phi2 db avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdump_bn b phi2b db vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdio_a da da avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same VSG as the latch pair
-Xdio_b db db avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same VSG as the latch pair
-
-* P-LATCH
-Xplatch_a pa pb avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long for offset, short enough to regenerate in 25 ns
-Xplatch_b pb pa avdd avdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long for offset, short enough to regenerate in 25 ns
-
-* TRANSFER TO THE N-LATCH
-Xtg_an pa phi2b na vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtg_ap pa phi2 na avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtg_bn pb phi2b nb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtg_bp pb phi2 nb avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xin_ap ca phi2b na avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xin_an ca phi2 na vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xin_bp cb phi2b nb avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xin_bn cb phi2 nb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdump_ap ca phi2 da avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdump_an ca phi2b da vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdump_bp cb phi2 db avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdump_bn cb phi2b db vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdio_a da da dsa vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about the latch's voltage, so the cascodes see no step
+Xdio_b db db dsb vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRdio_a dsa vss vss rppd w=0.5u l=40u b=11
+XRdio_b dsb vss vss rppd w=0.5u l=40u b=11
 
 * N-LATCH
-Xnlatch_a na nb vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnlatch_b nb na vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xclr_a na phi2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xclr_b nb phi2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The degeneration resistors carry most of the drop, so the pair's threshold mismatch enters the
+* current divided by I*R and not by the device's own overdrive.
+Xnlatch_a na nb sa vss sg13_hv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+Xnlatch_b nb na sb vss sg13_hv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XRsa sa vss vss rppd w=0.5u l=40u b=11 ; 250 kOhm, 0.6 to 0.8 V at the input currents
+XRsb sb vss vss rppd w=0.5u l=40u b=11
 
-* N-LATCH BUFFERS
-* Identical inverters isolate the n-latch from the SR latch, whose Miller load depends
+* TRANSFER TO THE P-LATCH
+Xtg_an na phi2b pa vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtg_ap na phi2 pa avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtg_bn nb phi2b pb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtg_bp nb phi2 pb avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* P-LATCH
+Xplatch_a pa pb avdd avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xplatch_b pb pa avdd avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpre_a pa phi2b avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpre_b pb phi2b avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* P-LATCH BUFFERS
+* Identical inverters isolate the p-latch from the SR latch, whose Miller load depends
 * on the stored decision and would otherwise favour the previous result.
-Xnab_p nab na avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnab_n nab na vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xnbb_p nbb nb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnbb_n nbb nb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpab_p pab pa avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpab_n pab pa vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpbb_p pbb pb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpbb_n pbb pb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* SR LATCH, SET BY NBB LOW (I_A WINS), RESET BY NAB LOW
-Xq_pa q nbb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xq_pb q qb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xq_na q nbb q_m vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xq_nb q_m qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xqb_pa qb nab avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xqb_pb qb q avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xqb_na qb nab qb_m vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xqb_nb qb_m q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* SR LATCH, SET BY PBB HIGH (I_A WINS), RESET BY PAB HIGH
+Xq_pa q_m pab avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xq_pb q qb q_m avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xq_na q pab vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xq_nb q qb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqb_pa qb_m pbb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xqb_pb qb q qb_m avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xqb_na qb pbb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqb_nb qb q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT INVERTER ON DVDD
 Xout_p decision qb dvdd dvdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xout_n decision qb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-Cpa_est pa vss 3f ; wire estimate
-Cpb_est pb vss 3f ; wire estimate
+Cna_est na vss 3f ; wire estimate
+Cnb_est nb vss 3f ; wire estimate
 Cramp_est ramp vss 1f ; wire estimate
 Cphi2_est phi2 vss 3f ; wire estimate
 Cphi2b_est phi2b vss 3f ; wire estimate

@@ -3,9 +3,9 @@
 * code_7..0 valid decision.
 
 * ANALOG
-xcore avdd vss ptat ref bias bipolar_core
-xmirrors avdd vss ptat ref dac ina inb dacref interface_mirrors
-xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 dac current_dac
+xcore avdd vss ina ref bias bipolar_core
+xmirrors avdd vss ref dacref interface_mirrors
+xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb current_dac
 xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
 
 * LEVEL SHIFTERS
