@@ -9,7 +9,7 @@ vvss vss 0 0
 * SIGNAL PATH, COMPARATOR IN RESET
 xcore avdd vss ina ref bias bipolar_core
 xmirrors avdd vss ref dacref interface_mirrors
-xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb current_dac
+xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb bias current_dac
 xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
 cdecision comparison 0 5f
 vphi phi_source 0 0

@@ -4,7 +4,7 @@
 * The bias current enters at cascode_gate and drops 0.3 V across Rlift before the diode, which puts the
 * input cascodes' gates that far above the bias gate.
 XRlift cascode_gate bias vss rppd w=0.5u l=40u b=27 ; about 600 kOhm
-XCcascode cascode_gate vss cap_cmim w=12u l=12u ; with Rlift, filters the kick that phi gives the bias node
+XCcascode cascode_gate vss cap_cmim w=25u l=25u ; 1 pF, so neither phi's kick on the bias node nor a DAC step through the cascodes moves the gates
 * Sixteen 0.5u/4u fingers, so that a series stack of sixteen such units sinks bias/256.
 Xbias_dio bias bias vss vss sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u ; unit of the half-LSB ratio
 

@@ -1,14 +1,14 @@
-.subckt current_dac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 out
+.subckt current_dac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 out cascode_gate
 
 * MSB REFERENCE DIODE, CASCODE STACKED ON THE SOURCE DIODE
 XMref_src1 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel for matching
 XMref_src2 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMref_src3 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMref_src4 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMref_cas1 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same density as the cells, so every source device sees the reference's drain voltage
-XMref_cas2 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas3 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas4 dacref dacref gate_msb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas1 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; in its own well, so the cascode gates sit a body effect higher and the output reaches the comparator's input voltage
+XMref_cas2 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas3 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref_cas4 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MSB CELLS, 16 LSB EACH
 XMbit7_src1 bit7_src gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -134,10 +134,10 @@ XMlsb_ref_src1 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0
 XMlsb_ref_src2 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlsb_ref_src3 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlsb_ref_src4 gate_lsb gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlsb_ref_cas1 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas2 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas3 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsb_ref_cas4 casc_lsb casc_lsb gate_lsb avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas1 casc_lsb casc_lsb gate_lsb gate_lsb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas2 casc_lsb casc_lsb gate_lsb gate_lsb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas3 casc_lsb casc_lsb gate_lsb gate_lsb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsb_ref_cas4 casc_lsb casc_lsb gate_lsb gate_lsb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LSB CELLS
 XMbit3_src1 bit3_src gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -183,7 +183,10 @@ XMbit0_out out db0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps
 XMbit0_dump dump d0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DUMP
-XMdump dump dump vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the unselected currents
+* The dump sits where the output does, behind a cascode like the comparator's inputs, so a cell's common
+* node does not jump when it is switched and kick the shared gates, whose recovery takes microseconds.
+XMdump_cascode dump_low cascode_gate dump dump sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMdump dump_low dump_low vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the unselected currents
 
 * WIRING
 Cdacref_est dacref vss 5f ; wire estimate

@@ -40,8 +40,8 @@ def convert_lines(codes, errors=(0.0, 0.0, 0.0), supply=-25e-6):
     offset = 1.594e-6
     for (key, code), error in zip(codes.items(), errors):
         i_a = offset + (code - error) * LSB
-        for name, value in (("i_a_low", -i_a), ("i_a_high", -i_a), ("i_b_low", -offset),
-                            ("i_b_high", -(offset + 255 * LSB)), ("code", code), ("valid_v", 1.2),
+        for name, value in (("i_a_low", i_a), ("i_a_high", i_a), ("i_b_low", offset),
+                            ("i_b_high", offset + 255 * LSB), ("code", code), ("valid_v", 1.2),
                             ("supply_a", supply), ("vdd", 3.3)):
             lines.append(f"convert {key} {name} {value!r}")
     return lines
@@ -71,7 +71,7 @@ def test_convert_missing_temperature_fails():
 
 
 def test_convert_current_of_the_wrong_sign_fails():
-    lines = [line.replace("i_a_low -", "i_a_low ") for line in convert_lines({"-20": 28, "27": 122, "80": 228})]
+    lines = [line.replace("i_a_low ", "i_a_low -") for line in convert_lines({"-20": 28, "27": 122, "80": 228})]
     with pytest.raises(measure.MeasureError):
         measure.convert_figures(measure.read_raw(lines, "convert"))
 
@@ -92,8 +92,8 @@ def test_convert_code_read_without_valid_fails():
 
 def forced_code_lines(ideal, below, above, decisions=(1.2, 0.0)):
     offset = 1.594e-6
-    return [f"testmode run i_a {-(offset + ideal * LSB)!r}", f"testmode run i_b_low {-offset!r}",
-            f"testmode run i_b_high {-(offset + 255 * LSB)!r}", f"testmode run code_below {below}",
+    return [f"testmode run i_a {offset + ideal * LSB!r}", f"testmode run i_b_low {offset!r}",
+            f"testmode run i_b_high {offset + 255 * LSB!r}", f"testmode run code_below {below}",
             f"testmode run code_above {above}", "testmode run vlogic 1.2",
             f"testmode run decision_below {decisions[0]}", f"testmode run decision_above {decisions[1]}"]
 
@@ -125,19 +125,17 @@ def trim_lines(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
     for temperature in range(-20, 85, 5):
         ideal = offset_code + slope * temperature + curvature * (temperature - 30) ** 2
         i_a = i_b_zero + ideal * LSB
-        lines.append(f"trim {temperature} i_a {-i_a!r}")
-        lines.append(f"trim {temperature} i_b_0 {-i_b_zero!r}")
+        lines.append(f"trim {temperature} i_a {i_a!r}")
+        lines.append(f"trim {temperature} i_b_0 {i_b_zero!r}")
         for bit in range(8):
             weight = msb_weight if bit == 7 else float(1 << bit)
-            lines.append(f"trim {temperature} i_b_bit{bit} {-(i_b_zero + weight * LSB)!r}")
+            lines.append(f"trim {temperature} i_b_bit{bit} {i_b_zero + weight * LSB!r}")
         total = msb_weight + 127.0
-        lines.append(f"trim {temperature} i_b_255 {-(i_b_zero + total * LSB)!r}")
-        # core 1.0 uA reference, dacref a quarter of it, unit mirrors
+        lines.append(f"trim {temperature} i_b_255 {i_b_zero + total * LSB!r}")
+        # core 1.0 uA reference, dacref a quarter of it
         lines.append(f"trim {temperature} i_ptat {-i_a!r}")
         lines.append(f"trim {temperature} i_ref {-1.0e-6!r}")
         lines.append(f"trim {temperature} i_dacref {0.25e-6!r}")
-        lines.append(f"trim {temperature} i_dac_0 {i_b_zero!r}")
-        lines.append(f"trim {temperature} i_dac_255 {i_b_zero + total * LSB!r}")
     return lines
 
 
@@ -233,8 +231,6 @@ def test_block_ratios_known_answer():
     i_b_zero = 1.594e-6
     i_a = i_b_zero + 28.0 * LSB
     assert ratios["core"] == pytest.approx(i_a / 1.0e-6)
-    assert ratios["mirror_a"] == pytest.approx(1.0)
-    assert ratios["mirror_b"] == pytest.approx(1.0)
     assert ratios["dacref"] == pytest.approx(0.25)
     assert ratios["offset"] == pytest.approx(i_b_zero / 0.25e-6)
     assert ratios["full_scale"] == pytest.approx(256 * LSB / 0.25e-6)

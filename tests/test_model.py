@@ -12,8 +12,8 @@ TABLE = os.path.join(ROOT, "tests", "cases", "model_table_linear.txt")
 
 
 def sweep_table(i_a, i_b_0, i_b_1):
-    return {"27": {"i_a": -i_a, "i_b_0": -i_b_0, "i_b_1": -i_b_1},
-            "-20": {"i_a": -i_a * 0.9, "i_b_0": -i_b_0, "i_b_1": -i_b_1}}
+    return {"27": {"i_a": i_a, "i_b_0": i_b_0, "i_b_1": i_b_1},
+            "-20": {"i_a": i_a * 0.9, "i_b_0": i_b_0, "i_b_1": i_b_1}}
 
 
 def test_sweep_rows_take_full_scale_as_256_of_255_steps():
@@ -33,7 +33,7 @@ def test_sweep_rows_fail_on_a_missing_current():
 
 def test_sweep_rows_fail_on_a_current_of_the_wrong_sign():
     table = sweep_table(2.0e-6, 1.59e-6, 2.4e-6)
-    table["27"]["i_a"] = 2.0e-6
+    table["27"]["i_a"] = -2.0e-6
     with pytest.raises(measure.MeasureError):
         characterise.sweep_rows(table)
 

@@ -60,7 +60,7 @@ def test_convert_keys_each_run_by_its_temperature(tmp_path, monkeypatch):
     def run(name, deck, params, folder):
         code, error = codes[params["temperature"]]
         i_a = OFFSET + (code - error) * LSB
-        values = {"i_a_low": -i_a, "i_a_high": -i_a, "i_b_low": -OFFSET, "i_b_high": -(OFFSET + 255 * LSB),
+        values = {"i_a_low": i_a, "i_a_high": i_a, "i_b_low": OFFSET, "i_b_high": OFFSET + 255 * LSB,
                   "code": code, "valid_v": 1.2, "supply_a": -25e-6, "vdd": 3.3}
         return "".join(f"convert run {key} {value!r}\n" for key, value in values.items())
 
@@ -80,8 +80,8 @@ def forced_runs(tmp_path, monkeypatch, decisions):
         second = sum(params[f"second_{bit}"] << bit for bit in range(8))
         forced.append((first, second))
         i_b = {code: OFFSET + code * LSB for code in (first, second)}
-        return (f"testmode run i_a {-(OFFSET + 122.6 * LSB)!r}\ntestmode run i_b_first {-i_b[first]!r}\n"
-                f"testmode run i_b_second {-i_b[second]!r}\ntestmode run decision_first {decisions[0]}\n"
+        return (f"testmode run i_a {OFFSET + 122.6 * LSB!r}\ntestmode run i_b_first {i_b[first]!r}\n"
+                f"testmode run i_b_second {i_b[second]!r}\ntestmode run decision_first {decisions[0]}\n"
                 f"testmode run decision_second {decisions[1]}\ntestmode run vlogic 1.2\n")
 
     monkeypatch.setattr(whole_circuit, "run_deck", run)
