@@ -58,6 +58,10 @@ vdb0 db0 0 {(1-b0)*vdd}
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0, and with self-heating some mismatch seeds
+* find no operating point at 80 C. It is switched off as in the schematic; every analysis below resets first.
+alterparam npn13g2 selft=0
 echo "trimpoints grid first $&trim_first"
 echo "trimpoints grid second $&trim_second"
 

@@ -182,6 +182,18 @@ XMbit0_cas1 bit0_com casc_lsb bit0_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0
 XMbit0_out out db0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbit0_dump dump d0 bit0_com avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* OFFSET, 4 LSB MORE
+* Four LSB units on top of the 30 cells move every code down by four, which centres the codes of the
+* mismatch spread between 0 and 255 at -20 and 80 C.
+XMoff_lsb_src1 off_lsb_src gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMoff_lsb_src2 off_lsb_src gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMoff_lsb_src3 off_lsb_src gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMoff_lsb_src4 off_lsb_src gate_lsb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMoff_lsb_cas1 out casc_lsb off_lsb_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_lsb_cas2 out casc_lsb off_lsb_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_lsb_cas3 out casc_lsb off_lsb_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff_lsb_cas4 out casc_lsb off_lsb_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * DUMP
 * The dump sits where the output does, behind a cascode like the comparator's inputs, so a cell's common
 * node does not jump when it is switched and kick the shared gates, whose recovery takes microseconds.
