@@ -23,8 +23,11 @@ TEMPERATURES = {"cold": -20.0, "room": 27.0, "hot": 80.0}
 AVERAGE_US = 64.0
 SPLIT_HZ = 1.0 / (2.0 * AVERAGE_US * 1e-6)
 LOWEST_HZ = 1.0
-CAPACITANCE_HZ = 10e6
-CAPACITANCE_SPREAD = 0.1
+# C and g of the released latch are read at 1 MHz and must hold to 10 MHz, near the latch's own pole.
+LATCH_HZ = 1e6
+LATCH_CHECK_HZ = 10e6
+LATCH_SPREAD = 0.1
+OP_TOLERANCE = 0.1
 
 MODEL_TEMPERATURES = 10
 MODEL_BLOCKS = 200
@@ -86,6 +89,30 @@ def integrate(frequencies, psd, low, high, weight=None, steps=200):
             total += (frequency - previous_frequency) * (value + previous) / 2
             previous_frequency, previous = frequency, value
     return total
+
+
+def degenerated_conductance(gm, gds, gmb, resistance):
+    """Negative conductance of one side of a cross-coupled pair with a resistor under each source."""
+    if gm <= 0 or gds < 0 or gmb < 0 or resistance < 0:
+        raise NoiseError(f"the latch pair's operating point is not a conducting device (gm {gm:g} S, gds {gds:g} S, "
+                         f"gmb {gmb:g} S, source resistance {resistance:g} Ohm)")
+    return (gm - gds) / (1 + (gm + gmb + gds) * resistance)
+
+
+def latch_values(scale, node_caps, conductances, label):
+    """C of one side and g of the released latch from its admittance, checked to be constant to LATCH_CHECK_HZ."""
+    node_cap = value_at(scale, node_caps, LATCH_HZ)
+    conductance = value_at(scale, conductances, LATCH_HZ)
+    if not (node_cap > 0 and conductance > 0):
+        raise NoiseError(f"the released latch does not regenerate at {label}: C {node_cap * 1e15:.3g} fF and "
+                         f"g {conductance * 1e6:.3g} uS at {LATCH_HZ:g} Hz")
+    upper_cap = value_at(scale, node_caps, LATCH_CHECK_HZ)
+    upper_conductance = value_at(scale, conductances, LATCH_CHECK_HZ)
+    if not (abs(upper_cap / node_cap - 1) <= LATCH_SPREAD and abs(upper_conductance / conductance - 1) <= LATCH_SPREAD):
+        raise NoiseError(f"the released latch is not a plain capacitance and conductance at {label}: "
+                         f"{node_cap * 1e15:.3g} fF and {conductance * 1e6:.3g} uS at {LATCH_HZ:g} Hz against "
+                         f"{upper_cap * 1e15:.3g} fF and {upper_conductance * 1e6:.3g} uS at {LATCH_CHECK_HZ:g} Hz")
+    return node_cap, conductance
 
 
 def ktc_current(node_cap, conductance, tau, window, kelvin):
@@ -160,20 +187,21 @@ def interpolate(points, temperature):
 # NETLIST
 
 def comparator_devices(text):
-    """ngspice names of the reset switch (between a and b) and of the cross-coupled PMOS pair on pa and pb."""
+    """ngspice names of the reset switch (between na and nb) and of the cross-coupled NMOS pair on na and nb."""
     reset, latch = [], []
     for words in loop.subcircuit_lines(text, "current_comparator"):
         if len(words) < 6 or words[5].lower() not in ("sg13_hv_nmos", "sg13_hv_pmos"):
             continue
-        drain, gate, source = words[1:4]
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
         name = f"n.xcomparator.{words[0].lower()}.n{words[5].lower()}"
-        if {drain, source} == {"a", "b"}:
+        if {drain, source} == {"na", "nb"}:
             reset.append(name)
-        if words[5].lower() == "sg13_hv_pmos" and (drain, gate) in (("pa", "pb"), ("pb", "pa")):
+        # Its source resistance is read as vsb/ids, which holds with the bulk on vss.
+        if words[5].lower() == "sg13_hv_nmos" and (drain, gate) in (("na", "nb"), ("nb", "na")) and bulk == "vss":
             latch.append(name)
     if len(reset) != 2 or len(latch) != 2:
-        raise NoiseError(f"the comparator should hold a two-device reset switch between a and b and a cross-coupled "
-                         f"PMOS pair on pa and pb; the netlist gives {len(reset)} and {len(latch)}")
+        raise NoiseError(f"the comparator should hold a two-device reset switch between na and nb and a cross-coupled "
+                         f"NMOS pair on na and nb with its bulk on vss; the netlist gives {len(reset)} and {len(latch)}")
     return reset, latch
 
 
@@ -266,33 +294,34 @@ def rppd_check(folder, temperature):
 def decision_noise(folder, rows, label, temperature, reset, latch):
     code = min(max(math.floor(ideal_code(rows, temperature) + 0.5), 0), 255)
     inserts = (("* LATCH AT THE OPERATING POINT",
-                [f"let latch_gm = (@{latch[0]}[gm] + @{latch[1]}[gm])/2",
-                 f"let latch_gds = (@{latch[0]}[gds] + @{latch[1]}[gds])/2"]),
+                [f"let latch_{value} = (@{latch[0]}[{value}] + @{latch[1]}[{value}])/2" for value in ("gm", "gds", "gmb")]
+                + [f"let latch_degeneration = (@{latch[0]}[vsb]/@{latch[0]}[ids] + @{latch[1]}[vsb]/@{latch[1]}[ids])/2"]),
                ("* RESET SWITCH",
                 ["let reset_switch = sqrt(" + " + ".join(f"onoise_{name}^2" for name in reset) + ")"]))
     params = {"temperature": temperature, **{f"bit{bit}": (code >> bit) & 1 for bit in range(8)}}
     text = run_deck(f"noise_{label}", "benches/noise.sp", params, folder, inserts)
     values = measure.read_raw(text.splitlines(), "noise")
-    gm = measure.need(values, "op", "latch_gm")
-    gds = measure.need(values, "op", "latch_gds")
+    gm, gds, gmb, degeneration = (measure.need(values, "op", f"latch_{value}")
+                                  for value in ("gm", "gds", "gmb", "degeneration"))
     window = measure.need(values, "op", "window")
 
-    scale, _, node_caps = read_columns(os.path.join(folder, "admittance.txt"), ["admittance", "node_cap"])
-    node_cap = value_at(scale, node_caps, CAPACITANCE_HZ)
-    lower_cap = value_at(scale, node_caps, CAPACITANCE_HZ / 10)
-    if not abs(lower_cap / node_cap - 1) <= CAPACITANCE_SPREAD:
-        raise NoiseError(f"the input pair is not a plain capacitance at {label}: {lower_cap * 1e15:.3g} fF at "
-                         f"{CAPACITANCE_HZ / 10:g} Hz against {node_cap * 1e15:.3g} fF at {CAPACITANCE_HZ:g} Hz")
+    scale, node_caps, conductances = read_columns(os.path.join(folder, "admittance.txt"), ["node_cap", "latch_g"])
+    node_cap, conductance = latch_values(scale, node_caps, conductances, label)
+    # The same g from the pair's operating point, a check on the admittance and its probe.
+    estimate = degenerated_conductance(gm, gds, gmb, degeneration)
+    if not abs(estimate / conductance - 1) <= OP_TOLERANCE:
+        raise NoiseError(f"the released latch's g of {conductance * 1e6:.3g} uS at {label} disagrees with "
+                         f"{estimate * 1e6:.3g} uS from the pair's operating point (gm {gm * 1e6:.3g} uS, "
+                         f"source resistance {degeneration / 1e3:.4g} kOhm)")
     frequency, current, voltage, switch = read_columns(os.path.join(folder, "spectrum.txt"),
                                                        ["inoise_spectrum", "onoise_spectrum", "reset_switch"])
     keep(folder, "admittance.txt", label)
     keep(folder, "spectrum.txt", label)
 
-    # The probe drives a into b, so a probe current i moves v_a - v_b as I_A - I_B = 2i does, and
+    # The probe drives na into nb, so a probe current i moves v_na - v_nb as I_A - I_B = 2i does, and
     # the PSD of I_A - I_B is four times the probe's. The reset switch is open in the window, and
     # what it leaves is the sampled kT/C below.
     psd = [4 * i * i * (1 - (s / v) ** 2) for i, v, s in zip(current, voltage, switch)]
-    conductance = gm - gds
     tau = node_cap / conductance
     lsb = table_value(rows, 3, temperature) / 256.0
 
@@ -304,6 +333,8 @@ def decision_noise(folder, rows, label, temperature, reset, latch):
     ktc = ktc_current(node_cap, conductance, tau, window, temperature + ZERO_CELSIUS)
     return {f"code_{label}": code,
             f"latch_gm_us_{label}": gm * 1e6,
+            f"latch_g_us_{label}": conductance * 1e6,
+            f"latch_g_op_us_{label}": estimate * 1e6,
             f"node_cap_ff_{label}": node_cap * 1e15,
             f"tau_ns_{label}": tau * 1e9,
             f"window_ns_{label}": window * 1e9,

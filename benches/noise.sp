@@ -14,10 +14,19 @@ xdac avdd vss dacref d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 inb
 xcomparator avdd vss dvdd ina inb phi bias comparison current_comparator
 cdecision comparison 0 5f
 
-* PROBE OF THE COMPARATOR INPUT
+* PROBE OF THE LATCH NODES
 * No DC and no admittance, it only gives .ac and .noise an input. A probe current i moves
-* v(ina) - v(inb) as I_A - I_B = 2i does.
-iprobe ina inb dc 0 ac 1
+* v(na) - v(nb) as I_A - I_B = 2i does, once the cascodes have passed I_A and I_B to the latch.
+iprobe xcomparator.na xcomparator.nb dc 0 ac 1
+
+* RELEASED LATCH
+* Both branches are open (1e15 Ohm) in the transient. For .ac and .noise they close: rstb at avdd opens
+* the reset switch, and the inductor holds na and nb together at DC only, so the latch sits balanced as
+* at reset release and carries the small I_A - I_B of the code.
+vrelease release 0 {vdd}
+rrelease release xcomparator.rstb 1e15 noisy=0
+lbalance xcomparator.na balance 1e6
+rbalance balance xcomparator.nb 1e15 noisy=0
 
 * CODE THROUGH THE LEVEL SHIFTERS
 * phi is low at the operating point, so .ac and .noise see the comparator in reset as it is at
@@ -67,29 +76,37 @@ option temp=$&temperature
 * Newton attempt is skipped.
 option noopiter
 
-* ADMITTANCE OF THE INPUT PAIR
-* The pair looks like C/2 between ina and inb, C being all that hangs on one side.
-ac dec 10 100k 1g
-let admittance = -1/v(ina,inb)
-let node_cap = 2*imag(admittance)/(2*pi*real(frequency))
-wrdata admittance.txt real(admittance) node_cap
-
-* LATCH AT THE OPERATING POINT
-echo "noise op latch_gm $&latch_gm"
-echo "noise op latch_gds $&latch_gds"
-
-* NOISE OF I_A - I_B
-* The last argument keeps each device's contribution, so the reset switch can be taken out.
-noise v(ina,inb) iprobe dec 10 1 10g 1
-setplot noise1
-* RESET SWITCH
-wrdata spectrum.txt inoise_spectrum onoise_spectrum reset_switch
-
 * DECISION WINDOW, RESET RELEASE TO PHI2 FALLING
 tran 1n 70n
 meas tran release when v(xcomparator.rstb)=$&half_avdd rise=1
 meas tran decide when v(xcomparator.phi2)=$&half_avdd fall=1
 let window = decide - release
 echo "noise op window $&window"
+
+* LATCH RELEASED
+alter rrelease = 1
+alter rbalance = 1
+
+* ADMITTANCE OF THE RELEASED LATCH
+* The latch looks like (j omega C - g)/2 between na and nb, C being all that hangs on one side and g its
+* negative conductance. The inductor's part is known and taken out.
+ac dec 10 100k 1g
+let admittance = -1/v(xcomparator.na,xcomparator.nb) - 1/j(2*pi*frequency*@lbalance[inductance])
+let node_cap = 2*imag(admittance)/(2*pi*real(frequency))
+let latch_g = -2*real(admittance)
+wrdata admittance.txt node_cap latch_g
+
+* LATCH AT THE OPERATING POINT
+echo "noise op latch_gm $&latch_gm"
+echo "noise op latch_gds $&latch_gds"
+echo "noise op latch_gmb $&latch_gmb"
+echo "noise op latch_degeneration $&latch_degeneration"
+
+* NOISE OF I_A - I_B
+* The last argument keeps each device's contribution, so the reset switch can be taken out.
+noise v(xcomparator.na,xcomparator.nb) iprobe dec 10 1 10g 1
+setplot noise1
+* RESET SWITCH
+wrdata spectrum.txt inoise_spectrum onoise_spectrum reset_switch
 .endc
 .end

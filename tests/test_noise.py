@@ -123,11 +123,16 @@ def test_a_missing_wrdata_file_fails(tmp_path):
         noise.read_columns(str(tmp_path / "spectrum.txt"), ["inoise_spectrum"])
 
 
-COMPARATOR = """.subckt current_comparator avdd vss dvdd a b phi bias decision
-Xreset_p a rstb b avdd sg13_hv_pmos w=1u l=0.45u
-Xreset_n a rst b vss sg13_hv_nmos w=1u l=0.45u
-Xplatch_a pa pb avdd avdd sg13_hv_pmos w=1u l=4u ; long
-Xplatch_b pb pa avdd avdd sg13_hv_pmos w=1u l=4u
+COMPARATOR = """.subckt current_comparator avdd vss dvdd a b phi cascode_gate decision
+Xcas_a ca cascode_gate a a sg13_hv_pmos w=8u l=2u ng=4
+Xreset_p na rstb nb avdd sg13_hv_pmos w=1u l=0.45u
+Xreset_n na rst nb vss sg13_hv_nmos w=1u l=0.45u
+Xin_an ca phi2 na vss sg13_hv_nmos w=1u l=0.45u
+Xnlatch_a na nb sa vss sg13_hv_nmos w=16u l=1u ng=8 ; degenerated
+Xnlatch_b nb na sb vss sg13_hv_nmos w=16u l=1u ng=8
+XRsa sa vss vss rppd w=0.5u l=40u b=11
+Xplatch_a pa pb avdd avdd sg13_hv_pmos w=2u l=2u
+Xplatch_b pb pa avdd avdd sg13_hv_pmos w=2u l=2u
 .ends
 """
 
@@ -135,12 +140,53 @@ Xplatch_b pb pa avdd avdd sg13_hv_pmos w=1u l=4u
 def test_reset_switch_and_latch_are_found_by_their_nets():
     reset, latch = noise.comparator_devices(COMPARATOR)
     assert reset == ["n.xcomparator.xreset_p.nsg13_hv_pmos", "n.xcomparator.xreset_n.nsg13_hv_nmos"]
-    assert latch == ["n.xcomparator.xplatch_a.nsg13_hv_pmos", "n.xcomparator.xplatch_b.nsg13_hv_pmos"]
+    assert latch == ["n.xcomparator.xnlatch_a.nsg13_hv_nmos", "n.xcomparator.xnlatch_b.nsg13_hv_nmos"]
 
 
-def test_a_comparator_without_its_reset_switch_fails():
+@pytest.mark.parametrize("old, new", [("Xreset_n na rst nb", "Xreset_n na rst c"),
+                                      ("Xnlatch_b nb na sb vss", "Xnlatch_b nb na sb sb"),
+                                      ("Xnlatch_b nb na", "Xnlatch_b nb pa")])
+def test_a_comparator_without_its_reset_switch_or_latch_pair_fails(old, new):
     with pytest.raises(noise.NoiseError):
-        noise.comparator_devices(COMPARATOR.replace("Xreset_n a rst b", "Xreset_n a rst c"))
+        noise.comparator_devices(COMPARATOR.replace(old, new))
+
+
+def test_the_old_p_latch_alone_is_no_latch_pair():
+    old = COMPARATOR.replace("Xnlatch_a na nb", "Xnlatch_a qa qb").replace("Xnlatch_b nb na", "Xnlatch_b qb qa")
+    with pytest.raises(noise.NoiseError):
+        noise.comparator_devices(old)
+
+
+# LATCH
+
+def test_degenerated_conductance_of_known_numbers():
+    # (40u - 1u) / (1 + 51u * 100k) = 39u / 6.1
+    assert noise.degenerated_conductance(40e-6, 1e-6, 10e-6, 100e3) == pytest.approx(6.3934e-6, rel=1e-4)
+    assert noise.degenerated_conductance(40e-6, 1e-6, 10e-6, 0.0) == pytest.approx(39e-6)
+
+
+def test_degenerated_conductance_of_a_device_that_is_off_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.degenerated_conductance(0.0, 1e-9, 0.0, 250e3)
+
+
+ADMITTANCE_HZ = [1e5 * 10 ** (exponent / 10) for exponent in range(0, 41)]  # 100 kHz to 1 GHz, as the deck
+
+
+def test_latch_values_read_at_one_megahertz():
+    caps = [33e-15 * (1 + f / 1e9) for f in ADMITTANCE_HZ]
+    conductances = [3e-6 * (1 + f / 2e8) for f in ADMITTANCE_HZ]
+    node_cap, conductance = noise.latch_values(ADMITTANCE_HZ, caps, conductances, "room")
+    assert node_cap == pytest.approx(33.033e-15, rel=1e-4)
+    assert conductance == pytest.approx(3.015e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("caps, conductances", [([33e-15] * 41, [-3e-6] * 41),
+                                                ([33e-15 * (1 + f / 1e7) for f in ADMITTANCE_HZ], [3e-6] * 41),
+                                                ([33e-15] * 41, [3e-6 * (1 + f / 2e7) for f in ADMITTANCE_HZ])])
+def test_a_latch_that_does_not_regenerate_or_is_no_plain_capacitance_fails(caps, conductances):
+    with pytest.raises(noise.NoiseError):
+        noise.latch_values(ADMITTANCE_HZ, caps, conductances, "room")
 
 
 def fake_ngspice(tmp_path, monkeypatch, log, files):
@@ -192,3 +238,58 @@ def test_the_bench_outside_signoff_stops(monkeypatch):
 def test_a_bad_number_of_conversions_fails(text):
     with pytest.raises(noise.NoiseError):
         noise.parse_count(text)
+
+
+# DECISION NOISE
+
+LATCH_LOG = ("Using SPARSE 1.3\nnoise op window 2.5e-08\nnoise op latch_gm 4e-05\nnoise op latch_gds 1e-06\n"
+             "noise op latch_gmb 1e-05\nnoise op latch_degeneration 100000")
+SWEEP_ROWS = [(-30.0, 2.0e-6, 1.6e-6, 0.8192e-6), (90.0, 2.0e-6, 1.6e-6, 0.8192e-6)]  # code 125, LSB 3.2 nA
+
+
+def decision_files(conductance=6.4e-6):
+    admittance = "".join(f" {f:.6e} 33e-15 {conductance:.6e}\n" for f in ADMITTANCE_HZ)
+    # Half of the output noise is the reset switch's, so I_A - I_B keeps 4 * 0.5 of the probe's PSD.
+    spectrum = "".join(f" {f:.6e} 1e-12 1e-06 {math.sqrt(0.5) * 1e-6:.9e}\n" for f in FREQUENCIES)
+    return {"admittance.txt": f" frequency node_cap latch_g\n{admittance}",
+            "spectrum.txt": f" frequency inoise_spectrum onoise_spectrum reset_switch\n{spectrum}"}
+
+
+def run_decision(tmp_path, monkeypatch, log=LATCH_LOG, files=None):
+    fake_ngspice(tmp_path, monkeypatch, log, decision_files() if files is None else files)
+    return noise.decision_noise(str(tmp_path), SWEEP_ROWS, "room", 27.0, ["n.xcomparator.xreset_p.nsg13_hv_pmos",
+                                "n.xcomparator.xreset_n.nsg13_hv_nmos"], ["n.xcomparator.xnlatch_a.nsg13_hv_nmos",
+                                "n.xcomparator.xnlatch_b.nsg13_hv_nmos"])
+
+
+def test_decision_noise_of_known_numbers(tmp_path, monkeypatch):
+    figures = run_decision(tmp_path, monkeypatch)
+    tau, window, lsb = 33e-15 / 6.4e-6, 25e-9, 3.2e-9
+    keep = math.exp(-window / tau)
+    white = 2e-24 * (1 + keep) / (4 * tau * (1 - keep))
+    ktc = 6.4e-6 * math.sqrt(2 * noise.BOLTZMANN * 300.15 / 33e-15) / (1 - keep)
+    assert figures["code_room"] == 125
+    assert figures["tau_ns_room"] == pytest.approx(5.15625, rel=1e-4)
+    assert figures["latch_g_op_us_room"] == pytest.approx(6.3934, rel=1e-4)
+    assert figures["current_lsb_room"] == pytest.approx(math.sqrt(white) / lsb, rel=0.01)
+    assert figures["ktc_lsb_room"] == pytest.approx(ktc / lsb, rel=1e-3)
+    assert figures["white_lsb_room"] == pytest.approx(math.sqrt(white + ktc * ktc) / lsb, rel=0.01)
+    assert figures["slow_lsb_room"] == pytest.approx(math.sqrt(2e-24 * noise.SPLIT_HZ) / lsb, rel=0.01)
+    assert (tmp_path / "spectrum_room.txt").exists() and (tmp_path / "admittance_room.txt").exists()
+
+
+def test_an_admittance_that_disagrees_with_the_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(noise.NoiseError):
+        run_decision(tmp_path, monkeypatch, files=decision_files(conductance=3.2e-6))
+
+
+def test_an_admittance_file_without_its_conductance_fails(tmp_path, monkeypatch):
+    files = decision_files()
+    files["admittance.txt"] = "".join(line.rsplit(None, 1)[0] + "\n" for line in files["admittance.txt"].splitlines())
+    with pytest.raises(noise.NoiseError):
+        run_decision(tmp_path, monkeypatch, files=files)
+
+
+def test_a_missing_latch_value_fails(tmp_path, monkeypatch):
+    with pytest.raises(noise.measure.MeasureError):
+        run_decision(tmp_path, monkeypatch, log=LATCH_LOG.replace("latch_gmb", "latch_gmbs"))
