@@ -187,7 +187,8 @@ the figures below, against the clean circuit's at tt.
 
 The resolution row fails at tt as the [[fault]] entry expects, and white_noise_high and slow_noise fail with it.
 The same run at fast stopped in the DC sweep on a garbled line of its log, where an ngspice note fell into the
-middle of an echoed current, so it gave no value.
+middle of an echoed current. At slow the faulted circuit's window transient at -20 C found no operating point.
+Neither corner gave a value, so the fault is caught at tt alone.
 
 ## Use
 
