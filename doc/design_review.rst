@@ -176,6 +176,72 @@ Findings of the first cut's review
      - noise bench: kT/C from the pair's capacitance and the latch's g, reset switch taken out of the .noise sum
        (doc/noise.md)
 
+Cases of the direct signal path
+-------------------------------
+
+Mirrors A and B carried 3.6 and 7.1 to 8.1 codes of the untrimmed spread, and mirror B could not grow because
+its diode had to settle the 64 LSB step in 95 ns. The comparator now takes the core's PTAT output and the DAC's
+output directly. The cases below were worked through with the circuits of that change, each with the run that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - E1
+     - Both inputs are now sourced by PMOS, so the input latch is an NMOS pair. The kit's NMOS threshold
+       mismatch is 7 mV um against 4.5 for PMOS, so a pair of the old p-latch's area and overdrive would offset
+       by about 11 LSB.
+     - high
+     - Each latch device has a 250 kOhm rppd in its source, which drops 0.4 to 0.6 V, so the pair's threshold
+       mismatch enters divided by about 0.46 V instead of 0.29 V, and the pair is 16u x 1u. The inputs have the
+       headroom for it because no NMOS mirror sits under them.
+     - trim bench threshold search with 20 seeds at every corner (spread by source, below)
+   * - E2
+     - The DAC's output holds 40 to 76 fF and the core's 17 fF. With a and b joined in reset, the common mode of
+       the degenerated latch settles with 30 to 45 ns after a 64 LSB step and draws unequal currents from the
+       two capacitances, about 1 LSB at release.
+     - high
+     - A common-gate PMOS cascode at each input keeps the port capacitance off the latch; the ports settle
+       with C/gm of the cascode, about 2 ns.
+     - settling bench, own row settling_residue, every corner
+   * - E3
+     - The latch node sits at 1.2 to 1.5 V at every corner, so the inputs sit near 1.8 V at slow. There the
+       DAC's cell cascodes, with gates on dacref at 0.69 V, kept 0.06 V across them, and the NMOS dump diode at
+       1.0 V made every switched cell's common node jump by 0.8 V. The settling residue was 0.68 LSB.
+     - high
+     - The DAC's reference cascodes sit in their own wells, so dacref is a body effect higher, and the dump
+       sits behind a cascode on the comparator's cascode gate, within about 0.1 V of the output. Residue
+       0.074 LSB at slow (design-failure note on the switched-cell kick).
+     - settling bench, every corner; the crossings table
+   * - E4
+     - phi kicks the bias node at reset release. With the cascode gates on it, both inputs moved by about
+       1 mV and the unequal capacitances read as a nominal threshold of +7.5 LSB at -20 C and -5.2 LSB at 80 C.
+     - high
+     - The gates sit behind a 600 kOhm rppd on a 1 pF MIM, which also lifts them 0.3 V for the cascodes'
+       headroom at fast, and 40 fF on input a balances the rest. Nominal threshold 0.47 and 0.39 LSB at tt
+       (design-failure note on the input cascode kick).
+     - trim bench threshold search, every corner
+   * - E5
+     - The mirrors' noise leaves the decision and the degeneration resistors' noise comes in, so the white
+       noise could fall below the 0.9 LSB that dithers the last decisions.
+     - medium
+     - None needed: the noise bench gives 1.50 to 1.87 LSB of white noise and 0.064 to 0.088 LSB below
+       7.8 kHz over the three corners (estimates from .noise, doc/noise.md).
+     - noise bench, own rows white_noise_low, white_noise_high and slow_noise, every corner
+   * - E6
+     - With about 7 codes of sigma at both ends, 18 seeds at tt had their mean at 31.5 codes at -20 C and
+       232.0 at 80 C, which left 10 codes of margin at the cold end and 1.6 at the hot end (the other two of
+       the 20 found no operating point at 80 C, design-failure note on the trim bench's operating point).
+     - medium
+     - Four LSB units join the DAC's offset branch, which moves every code down by four.
+     - trim bench, own rows spread_cold_end and spread_hot_end, 20 seeds, every corner
+
 Untrimmed spread by source
 --------------------------
 

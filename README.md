@@ -9,16 +9,16 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ```
           avdd 3.3 V                                                       dvdd 1.2 V
- +--------------+  I_PTAT  +-------------+  I_A  +------------+ decision  +-----------+
- | bipolar_core |--------->| interface_  |------>| current_   |---------->| sar_logic |--> code[7:0], valid
- |  PTAT cell   |  I_REF'  | mirrors     |  I_B  | comparator |  (1.2 V)  | (stdcell) |--> decision
- |  CTAT cell   |--------->|  A, B, REF  |------>|            |<---phi----|           |<-- clk, rst_n,
- |  start-up    |   bias   +-------------+       +------------+  (3.3 V)  +-----------+    test_mode,
- +--------------+------------------------------------->^              ^      | dac[7:0]     test_code[7:0]
-                    I_REF''|   ^ I_OFF + I_DAC                        |      v
-                    +-------------+                               +-----------------+
-                    | current_dac |<---- d[7:0], db[7:0] (3.3 V) --| level_shifter x9|
-                    +-------------+                               +-----------------+
+ +--------------+          I_PTAT = I_A          +------------+ decision  +-----------+
+ | bipolar_core |------------------------------->| current_   |---------->| sar_logic |--> code[7:0], valid
+ |  PTAT cell   |   bias                         | comparator |  (1.2 V)  | (stdcell) |--> decision
+ |  CTAT cell   |------------------------------->|            |<---phi----|           |<-- clk, rst_n,
+ |  start-up    |  I_REF'  +-------------+       +------------+  (3.3 V)  +-----------+    test_mode,
+ +--------------+--------->| interface_  |             ^ I_B = I_OFF + I_DAC       | dac[7:0]  test_code[7:0]
+                           | mirrors     |             |                           v
+                           +-------------+       +-------------+          +-----------------+
+                              I_REF'' +--------->| current_dac |<- d, db -| level_shifter x9|
+                                                 +-------------+  (3.3 V) +-----------------+
 ```
 
 ## Results
@@ -101,9 +101,9 @@ and signoff/pending lists what is open, each with its reason.
 | cell | function |
 |---|---|
 | bipolar_core | 1:8 npn13G2 pair as 8 and 64 single-emitter instances, R1, base-current recovery, CTAT cell (Q3, R2), static start-up; PMOS cascode outputs for I_PTAT (2.0 uA), I_REF' (0.85 uA) and a bias copy |
-| interface_mirrors | NMOS cascode mirrors: A sinks I_PTAT from the comparator, B sinks I_OFF + I_DAC, dacref sinks I_REF'/4 from the DAC |
-| current_dac | PMOS cascode unit cells, 4 MSB and 4 LSB split through a 4:1 mirror, and a 480 LSB offset branch |
-| current_comparator | reset-then-latch current comparator with a half-LSB sink on A and its dummy on B, phi2 made inside from the bias |
+| interface_mirrors | NMOS cascode mirror: dacref sinks I_REF'/4 from the DAC |
+| current_dac | PMOS cascode unit cells, 4 MSB and 4 LSB split through a 4:1 mirror, a 484 LSB offset branch, and a dump behind a cascode at the output's voltage |
+| current_comparator | reset-then-latch current comparator: common-gate PMOS cascodes at both inputs, a cross-coupled NMOS latch with 250 kOhm rppd in its sources, a PMOS latch and an SR latch; a half-LSB sink on B and its dummy on A; phi2 made inside from the bias |
 | level_shifter | cross-coupled 1.2 to 3.3 V shifter, nine copies (d7 to d0 and phi) |
 | sar_logic | SystemVerilog (rtl/sar_logic.sv), synthesised by Yosys onto sg13g2_stdcell; the whole-circuit benches run its gate netlist in Icarus (cells/sar_logic_cosim.spice) |
 

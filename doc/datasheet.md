@@ -9,19 +9,25 @@ each conversion, so the mean resolves well below one code.
 
 A bipolar core makes a PTAT current from the difference of two base-emitter voltages (a 1:8 npn13G2 pair, drawn
 as 8 and 64 single-emitter devices in common centroid) and a reference current I_REF with a slightly positive
-slope. NMOS cascode mirrors copy the PTAT current to the comparator's input a (I_A) and the DAC's output to its
-input b (I_B). The DAC is a PMOS cascode current-steering array, split 4 + 4 through a 4:1 mirror, with an offset
-branch I_OFF, and every weight is a fixed fraction of I_REF. A reset-then-latch current comparator decides
-whether I_A or I_B is larger, and a SAR register in sg13g2 standard cells walks the DAC to I_A in eight
-decisions. Nine level shifters take the trial code and the latch phase from 1.2 V to 3.3 V. There is no
-operational amplifier. Every signal between the blocks is a current.
+slope. The core's PTAT output drives the comparator's input a (I_A) and the DAC's output drives its input b
+(I_B) directly, with no mirror between them. An NMOS cascode mirror gives the DAC its reference I_REF''. The DAC
+is a PMOS cascode current-steering array, split 4 + 4 through a 4:1 mirror, with an offset branch I_OFF, and
+every weight is a fixed fraction of I_REF. A reset-then-latch current comparator decides whether I_A or I_B is
+larger, and a SAR register in sg13g2 standard cells walks the DAC to I_A in eight decisions. Nine level shifters
+take the trial code and the latch phase from 1.2 V to 3.3 V. There is no operational amplifier. Every signal
+between the blocks is a current.
+
+The comparator's inputs enter common-gate PMOS cascodes, which keep the unequal output capacitances of the core
+and the DAC off the latch. Its input latch is a cross-coupled NMOS pair with a 250 kOhm rppd in each source, so
+the pair's threshold mismatch enters the decision divided by the resistors' drop and not by the devices' own
+overdrive. A PMOS latch, two buffers and an SR latch follow.
 
 | block | function |
 |---|---|
 | bipolar_core | PTAT cell with base-current recovery, CTAT cell, static start-up, PMOS cascode outputs for I_PTAT, I_REF and a bias copy |
-| interface_mirrors | NMOS cascode mirrors A (I_PTAT), B (DAC output) and dacref (I_REF to the DAC) |
-| current_dac | 8-bit PMOS cascode DAC with the offset branch |
-| current_comparator | reset-then-latch current comparator with a half-LSB current on A and its dummy on B |
+| interface_mirrors | NMOS cascode mirror dacref (I_REF to the DAC) |
+| current_dac | 8-bit PMOS cascode DAC with the offset branch and a dump at the output's voltage |
+| current_comparator | reset-then-latch current comparator: input cascodes, degenerated NMOS latch, PMOS latch, SR latch, a half-LSB current on B and its dummy on A |
 | level_shifter | cross-coupled 1.2 to 3.3 V shifter, nine copies |
 | sar_logic | SAR and forced-code control, SystemVerilog on sg13g2_stdcell, placed and routed |
 

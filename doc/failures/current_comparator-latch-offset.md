@@ -112,3 +112,11 @@ schematic (extracted bipolar core). The nominal thresholds come from copies of t
 kit's mismatch switched off and the corner's models, supply and temperature. The block-bench figures come from
 scratch decks that are not kept. Slow and fast were not run with mismatch, and the convert and testmode
 benches only at the corners named.
+
+## Later
+The p-latch at the input is gone. The comparator now takes the core's and the DAC's currents directly, through
+input cascodes, into a cross-coupled NMOS pair with 250 kOhm rppd in its sources, and a PMOS latch follows it
+(design review, cases of the direct signal path). A scratch copy of the trim deck holding only codes 0 and 255
+and the search, 16 seeds at tt on the schematic, gave a threshold sigma of 3.04 LSB at -20 C and 3.14 LSB at
+80 C with the first sizes of that comparator; the trim bench's figures for the final sizes are in the design
+review's spread by source.

@@ -25,3 +25,5 @@ shown that yet.
 Mirror A is 4u x 16u: four times B's gate area at B's W/L, so the same overdrive and saturation margin. The
 threshold stays within 0.03 LSB of the 2u x 8u figures at every corner, and the nominal codes move by less
 than 0.1 code. Its ratio sigma is given with the other sources in the design review.
+
+Mirror A has since been removed: the core's PTAT output drives the comparator's input a directly.

@@ -38,3 +38,7 @@ residues from the settling bench at tt.
 
 Mirror A has since grown to 4u x 16u, because its input is static. Larger A devices moved the comparator's
 threshold, as the note on the mirror A threshold shift records.
+
+Mirrors A and B have since been removed from the signal path: the comparator takes the core's PTAT output and
+the DAC's output directly (design review, cases of the direct signal path). The reference and dacref units are
+now 2u x 80u.
