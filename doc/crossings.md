@@ -31,6 +31,14 @@ mismatch (4.4 min on 8 cores).
 | trimmed error, one nominal sample (C) | 0.58 | 0.55 | 0.58 | 0.60 |
 | codes at -20 / 80 C, trim bench | 27 / 225 | 30 / 232 | 31 / 232 | 26 / 224 |
 
-The settling residue misses its limit at ff MOS with wcs passives. The 0x80 to 0x40 step leaves 0.216 LSB
-95 ns after the edge. Mirror B cannot be made faster without a buffered input, so the case is listed in
-signoff/pending and not mended yet. Every other row holds at every crossing.
+The settling residue missed its limit at ff MOS with wcs passives in that run (0.216 LSB 95 ns after the 0x80
+to 0x40 step), when mirror B still sat between the DAC and the comparator. With the DAC driving the comparator's
+input cascode directly, the settling bench was run again at the four crossings (`signoff sim
+crossings/crossings.toml settling --corner NAME --samples 0`, schematic of the signal path, on the circuit of
+commit cfa8d40):
+
+| corner | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.066 | 0.077 | 0.051 | 0.085 |
+
+The other rows of the table above were not run again after that change.

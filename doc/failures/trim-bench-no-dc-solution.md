@@ -37,3 +37,13 @@ those three but failed on others. trtol=1, as the first cut's convert deck used,
 of the three corners. It makes the search about two thirds slower. One run (tt, sample 1, 16 comparisons)
 takes 127 s at one thread on a quiet machine, and the 60 runs at three in parallel on a busy machine took
 113 to 201 s each.
+
+## The 80 C search with the direct signal path
+With the comparator fed directly by the core and the DAC, 2 of 20 seeds at tt (samples 7 and 8 of `signoff sim
+signoff/tustempsar.toml trim --corner tt --samples 20` at commit 99ad3fe) found no operating point for the
+transient of the 80 C threshold search: dynamic and true gmin stepping and source stepping failed, with singular
+matrix warnings on the base and collector nodes of the extracted core's HBTs, and the transient operating point
+stopped on "timestep too small". The extracted core's HBTs carry self-heating, which the schematic switches off.
+With `alterparam npn13g2 selft=0` at the start of the trim deck, as the whole-circuit and noise decks already
+do, both seeds find their operating point and threshold in the run at commit cfa8d40. That self-heating is the
+cause was not shown beyond this: the two seeds fail with it and pass without it.
