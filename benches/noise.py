@@ -221,18 +221,12 @@ def write_deck(deck, params, path, inserts=()):
 
 
 def run_deck(name, deck, params, folder, inserts=()):
-    """Run one deck and return its log; an ngspice error, or KLU in place of Sparse, stops the bench."""
+    """Run one deck and return its stdout; an ngspice error, or KLU in place of Sparse, stops the bench."""
     path = os.path.join(folder, name + ".sp")
-    log_path = os.path.join(folder, name + ".log")
     write_deck(deck, params, path, inserts)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        text = log.read()
-    failure = whole_circuit.FAILURES.search(text) or KLU.search(text)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise NoiseError(f"{name}: {reason}; see {log_path}")
+    text, failure = whole_circuit.run_ngspice(name, path, folder, (whole_circuit.FAILURES, KLU))
+    if failure:
+        raise NoiseError(f"{name}: {failure}")
     return text
 
 

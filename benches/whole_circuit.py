@@ -50,19 +50,38 @@ def write_deck(deck, params, path):
         out.write("\n".join(text) + "\n")
 
 
-def run_deck(name, deck, params, folder):
-    """Run one transient and return its log; any ngspice error stops the bench."""
-    deck_path = os.path.join(folder, name + ".sp")
+def run_ngspice(name, deck_path, folder, failures=(FAILURES,)):
+    """Run one deck and return its stdout and the reason it failed, or None.
+
+    The echoed results are read from stdout alone, because a note that ngspice prints on stderr can
+    break into the middle of an echoed line. stderr goes to a file of its own and is searched for
+    failures as stdout is.
+    """
     log_path = os.path.join(folder, name + ".log")
-    write_deck(deck, params, deck_path)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    errors_path = os.path.join(folder, name + ".err")
+    with open(log_path, "w") as log, open(errors_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=errors)
     with open(log_path) as log:
         text = log.read()
-    failure = FAILURES.search(text)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise measure.MeasureError(f"{name}: {reason}; see {log_path}")
+    with open(errors_path) as errors:
+        errors_text = errors.read()
+    for path, searched in ((log_path, text), (errors_path, errors_text)):
+        for pattern in failures:
+            failure = pattern.search(searched)
+            if failure:
+                return text, f"{failure.group(0).strip()}; see {path}"
+    if result.returncode != 0:
+        return text, f"exit status {result.returncode}; see {log_path} and {errors_path}"
+    return text, None
+
+
+def run_deck(name, deck, params, folder):
+    """Run one transient and return its stdout; any ngspice error stops the bench."""
+    deck_path = os.path.join(folder, name + ".sp")
+    write_deck(deck, params, deck_path)
+    text, failure = run_ngspice(name, deck_path, folder)
+    if failure:
+        raise measure.MeasureError(f"{name}: {failure}")
     return text
 
 

@@ -1,4 +1,5 @@
 import os
+import stat
 import sys
 
 import pytest
@@ -36,6 +37,39 @@ def test_sweep_rows_fail_on_a_current_of_the_wrong_sign():
     table["27"]["i_a"] = -2.0e-6
     with pytest.raises(measure.MeasureError):
         characterise.sweep_rows(table)
+
+
+# SWEEP THROUGH NGSPICE
+
+SWEEP_LOG = ("sweep -30 i_b_0 1.6e-06\nsweep -30 i_a 1.8e-06\nsweep 90 i_b_0 1.6e-06\nsweep 90 i_a 2.2e-06\n"
+             "sweep -30 i_b_1 2.4e-06\nsweep 90 i_b_1 2.4e-06")
+
+
+def fake_sweep(tmp_path, monkeypatch, log):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "ngspice"
+    tool.write_text(f"#!/bin/sh\necho 'Note: Starting dynamic gmin stepping' >&2\ncat <<'END'\n{log}\nEND\n")
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_sweep_reads_its_rows_from_stdout(tmp_path, monkeypatch):
+    fake_sweep(tmp_path, monkeypatch, SWEEP_LOG)
+    rows = characterise.sweep(str(tmp_path))
+    assert [row[:3] for row in rows] == [(-30.0, 1.8e-06, 1.6e-06), (90.0, 2.2e-06, 1.6e-06)]
+    assert rows[0][3] == pytest.approx(0.8e-06 * 256 / 255)
+
+
+@pytest.mark.parametrize("log", [SWEEP_LOG.replace("sweep 90 i_a 2.2e-06", "sweep 90 i_a"),
+                                 SWEEP_LOG.replace("sweep 90 i_a 2.2e-06", "sweep 90 i_a 2.2e-06Note: gmin"),
+                                 SWEEP_LOG.replace("sweep 90 i_a 2.2e-06\n", "")])
+def test_a_garbled_or_missing_sweep_line_fails(tmp_path, monkeypatch, log):
+    fake_sweep(tmp_path, monkeypatch, log)
+    with pytest.raises(measure.MeasureError):
+        characterise.sweep(str(tmp_path))
 
 
 @pytest.fixture(scope="module")

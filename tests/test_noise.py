@@ -189,12 +189,12 @@ def test_a_latch_that_does_not_regenerate_or_is_no_plain_capacitance_fails(caps,
         noise.latch_values(ADMITTANCE_HZ, caps, conductances, "room")
 
 
-def fake_ngspice(tmp_path, monkeypatch, log, files):
+def fake_ngspice(tmp_path, monkeypatch, log, files, errors=""):
     folder = tmp_path / "bin"
     folder.mkdir()
     writes = "".join(f"cat > {name} <<'END'\n{text}END\n" for name, text in files.items())
     tool = folder / "ngspice"
-    tool.write_text(f"#!/bin/sh\n{writes}cat <<'END'\n{log}\nEND\n")
+    tool.write_text(f"#!/bin/sh\n{writes}cat <<'END'\n{log}\nEND\ncat >&2 <<'END'\n{errors}\nEND\n")
     tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
@@ -225,6 +225,17 @@ def test_a_run_on_klu_fails(tmp_path, monkeypatch):
                  {"rppd.txt": rppd_spectrum(thermal)})
     with pytest.raises(noise.NoiseError):
         noise.rppd_check(str(tmp_path), 27.0)
+
+
+def test_klu_or_an_error_on_stderr_fails(tmp_path, monkeypatch):
+    thermal = math.sqrt(4 * noise.BOLTZMANN * 300.15 / 330e3)
+    for index, errors in enumerate(("Using KLU as Direct Linear Solver", "Error: no such vector resistance")):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        fake_ngspice(folder, monkeypatch, "Using SPARSE 1.3\nrppd op resistance 330000",
+                     {"rppd.txt": rppd_spectrum(thermal)}, errors)
+        with pytest.raises(noise.NoiseError, match="rppd.err"):
+            noise.rppd_check(str(folder), 27.0)
 
 
 def test_the_bench_outside_signoff_stops(monkeypatch):

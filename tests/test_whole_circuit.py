@@ -24,11 +24,11 @@ def test_includes_are_read_in_with_root_set(tmp_path, monkeypatch):
     assert lines == ["* title", "xa a b inner", f'.model m d_cosim sim_args=["{tmp_path}/build/x.vvp"]', ".end"]
 
 
-def fake_ngspice(tmp_path, monkeypatch, text):
+def fake_ngspice(tmp_path, monkeypatch, text, script="", status=0):
     folder = tmp_path / "bin"
     folder.mkdir()
     tool = folder / "ngspice"
-    tool.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n")
+    tool.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n{script}\nexit {status}\n")
     tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
@@ -43,12 +43,33 @@ def test_a_clean_run_returns_its_log(tmp_path, monkeypatch):
     assert deck[1:4] == [".include header.spice", ".include cells.spice", ".param temperature=-20"]
 
 
+def test_a_note_on_stderr_stays_out_of_an_echoed_line(tmp_path, monkeypatch):
+    # the note arrives while the echoed line is half written
+    note = "printf 'sweep 27 i_a '; echo 'Note: Starting dynamic gmin stepping' >&2; printf '1.23e-06\\n'"
+    fake_ngspice(tmp_path, monkeypatch, "Using SPARSE 1.3", note)
+    text = whole_circuit.run_deck("one", "benches/sweep.sp", {}, str(tmp_path))
+    assert measure.read_raw(text.splitlines(), "sweep") == {"27": {"i_a": 1.23e-06}}
+    assert "dynamic gmin stepping" in (tmp_path / "one.err").read_text()
+
+
 @pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small; time = 4.2e-07",
                                   "Error: measure  ia  find : no such vector",
                                   " meas tran ia find v(x) at=1u failed!"])
 def test_a_failed_run_stops_the_bench(tmp_path, monkeypatch, text):
     fake_ngspice(tmp_path, monkeypatch, text)
     with pytest.raises(measure.MeasureError):
+        whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
+
+
+def test_an_error_on_stderr_stops_the_bench(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "convert run code 29", "echo 'Error: no such vector ia' >&2")
+    with pytest.raises(measure.MeasureError, match="one.err"):
+        whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
+
+
+def test_a_non_zero_exit_stops_the_bench(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "convert run code 29", status=1)
+    with pytest.raises(measure.MeasureError, match="exit status 1"):
         whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
 
 
