@@ -72,16 +72,18 @@ alterparam npn13g2 selft=0
 reset
 option temp=$&temperature
 
-* Every analysis solves the operating point from zero, and only gmin stepping finds it, so the direct
-* Newton attempt is skipped.
-option noopiter
-
 * DECISION WINDOW, RESET RELEASE TO PHI2 FALLING
+* The transient's operating point tries direct Newton before gmin and source stepping. Where the latch
+* is weakly degenerated, at slow and -20 C, stepping alone finds no operating point and Newton does.
 tran 1n 70n
 meas tran release when v(xcomparator.rstb)=$&half_avdd rise=1
 meas tran decide when v(xcomparator.phi2)=$&half_avdd fall=1
 let window = decide - release
 echo "noise op window $&window"
+
+* The released latch's operating point is found by gmin stepping alone, so the direct Newton attempt
+* is skipped from here on.
+option noopiter
 
 * LATCH RELEASED
 alter rrelease = 1
