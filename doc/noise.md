@@ -99,8 +99,14 @@ slow_lsb_max for the rows. The bench also prints C, tau, T, the devices' gm and 
 temperature.
 
 The extracted core's HBTs are set to selft=0 as in the whole-circuit decks. Every analysis solves its operating
-point from zero by gmin stepping, so the direct Newton attempt is skipped (noopiter). The decks run on Sparse,
-because KLU breaks `.noise`, and the bench stops if a log shows KLU. Each ngspice run uses one thread.
+point from zero. The window transient tries direct Newton before gmin and source stepping, because with the
+planted fault below stepping alone finds no operating point at slow and -20 C. The released latch's `.ac` and
+`.noise` are found by gmin stepping alone, so their direct Newton attempt is skipped (noopiter). The decks run
+on Sparse, because KLU breaks `.noise`, and the bench stops if a log shows KLU. Each ngspice run uses one thread.
+
+Each deck's stdout goes to NAME.log and its stderr to NAME.err in the run folder. The echoed values are read
+from stdout alone, since a note on stderr can break into an echoed line, and both files are searched for
+ngspice errors.
 
 ## Resolution from the model
 
@@ -172,23 +178,25 @@ and the mirrors' dacref device, and the latch pair's flicker noise is divided by
 
 tests/faults/comparator_latch_short.patch enters the n-latch's degeneration resistors XRsa and XRsb with b=1
 instead of b=11, about 41 kOhm in place of 250 kOhm. On a scratch copy with the patch applied,
-`signoff sim signoff/tustempsar.toml noise --corner tt --samples 0 -j 1` with the bench of commit f172777 gave
-the figures below, against the clean circuit's at tt.
+`signoff sim signoff/tustempsar.toml noise --corner C --samples 0 -j 1 --out /tmp/fault-scratch/run_faulted_C`
+for C = tt, slow and fast, with the bench of commit a661ad4, gave the figures below. The clean figures come
+from the same command on a clean copy. Every noise figure is an estimate from `.noise`.
 
-| figure at tt | faulted | clean |
-|---|---|---|
-| g of one latch side at 27 C (uS) | 13.1 | 2.99 |
-| C of one latch side at 27 C (fF) | 56.4 | 33.0 |
-| tau at 27 C (ns) | 4.29 | 11.0 |
-| white noise at -20 / 27 / 80 C (LSB) | 3.16 / 3.39 / 3.60 | 1.57 / 1.69 / 1.78 |
-| of which kT/C at 27 C (LSB) | 1.52 | 0.50 |
-| slow noise, largest (LSB) | 0.124 | 0.084 |
-| resolution, mean of 32 (K) | 0.230 | 0.125 |
+| figure | faulted tt | faulted slow | faulted fast | clean tt | clean slow | clean fast |
+|---|---|---|---|---|---|---|
+| g of one latch side at 27 C (uS) | 13.1 | 11.9 | 14.6 | 2.99 | 2.71 | 3.34 |
+| C of one latch side at 27 C (fF) | 56.4 | 55.0 | 57.9 | 33.0 | 32.7 | 33.7 |
+| tau at 27 C (ns) | 4.29 | 4.61 | 3.97 | 11.0 | 12.1 | 10.1 |
+| white noise at -20 / 27 / 80 C (LSB) | 3.16 / 3.39 / 3.61 | 3.18 / 3.41 / 3.62 | 3.14 / 3.38 / 3.59 | 1.57 / 1.69 / 1.78 | 1.51 / 1.61 / 1.71 | 1.66 / 1.80 / 1.87 |
+| of which kT/C at 27 C (LSB) | 1.52 | 1.53 | 1.51 | 0.50 | 0.48 | 0.53 |
+| slow noise, largest (LSB) | 0.124 | 0.129 | 0.119 | 0.084 | 0.088 | 0.080 |
+| resolution, mean of 32 (K) | 0.227 | 0.229 | 0.223 | 0.128 | 0.123 | 0.124 |
 
-The resolution row fails at tt as the [[fault]] entry expects, and white_noise_high and slow_noise fail with it.
-The same run at fast stopped in the DC sweep on a garbled line of its log, where an ngspice note fell into the
-middle of an echoed current. At slow the faulted circuit's window transient at -20 C found no operating point.
-Neither corner gave a value, so the fault is caught at tt alone.
+The resolution row fails at every corner as the [[fault]] entry expects, by 0.023 to 0.029 K over its 0.2 K,
+and white_noise_high fails with it everywhere; slow_noise fails at tt and slow. Every corner gives a value.
+The clean resolution at tt is 0.128 K against the 0.125 K of the results above, which were run at commit
+f172777, before the DAC's offset was moved; the window T agrees with them to 0.1 ns at every corner.
+The clean circuit meets every noise row at every corner with this bench.
 
 ## Use
 
