@@ -27,6 +27,7 @@ vdb1 db1 0 {(1-b1)*vdd}
 vd0 d0 0 {b0*vdd}
 vdb0 db0 0 {(1-b0)*vdd}
 .options method=gear rshunt=1e12 gmin=1e-11
+.probe i(xcore:1) i(xdac:1) i(xcomparator:1) i(xmirrors:1)
 .control
 set num_threads=1
 foreach t 0
@@ -43,8 +44,8 @@ alterparam b0=$c
 reset
 op
 echo "T $t code $c"
-print i(vsa) i(vsb) v(ina) v(inb) v(bias) v(xcomparator.ca) v(xcomparator.na) v(xcomparator.sa)
-print @n.xcomparator.xcas_a.nsg13_hv_pmos[vds] @n.xcomparator.xcas_a.nsg13_hv_pmos[vdss]
+print i(vsa) i(vsb) i(vavdd) xcore:avdd#branch xdac:avdd#branch xcomparator:avdd#branch xmirrors:avdd#branch
+
 end
 end
 .endc

@@ -176,7 +176,7 @@ and the mirrors' dacref device, and the latch pair's flicker noise is divided by
 
 ## Planted fault
 
-tests/faults/comparator_latch_short.patch enters the n-latch's degeneration resistors XRsa and XRsb with b=1
+tests/faults/comparator_degeneration_short.patch enters the n-latch's degeneration resistors XRsa and XRsb with b=1
 instead of b=11, about 41 kOhm in place of 250 kOhm. On a scratch copy with the patch applied,
 `signoff sim signoff/tustempsar.toml noise --corner C --samples 0 -j 1 --out /tmp/fault-scratch/run_faulted_C`
 for C = tt, slow and fast, with the bench of commit a661ad4, gave the figures below. The clean figures come
