@@ -99,8 +99,8 @@ Cases of the second reading
      - The comparator's offset must be measured with mismatch seeds at -20 and 80 C and added to the trim
        bench's codes before clipping, and the latch resized if the sum leaves the guard.
      - trim bench: the comparator's threshold is searched in the same run at -20 and 80 C and walked in the
-       SAR before clipping; own rows spread_cold_end and spread_hot_end, 20 seeds, every corner. Open: both
-       rows are missed (listed in signoff/pending), see the spread by source below.
+       SAR before clipping; own rows spread_cold_end and spread_hot_end, 20 seeds, every corner, both met
+       (spread by source, below).
    * - C2
      - A trim bench that takes codes from the DAC end points alone never sees a light MSB. A 3 % light MSB
        loses codes 125 to 127 and leaves about 0.95 C after trim.
@@ -114,7 +114,8 @@ Cases of the second reading
      - high
      - The settling bench steps the code through the level shifters from 0x80 to 0x40, back to 0x80 and to
        0xC0, and reads I_B at the comparator 95 ns after each step against its settled value. It showed that
-       4u x 40u mirrors, chosen for matching, left 42 LSB, so the A and B mirrors are 2u x 8u.
+       4u x 40u mirrors, chosen for matching, left 42 LSB, so the A and B mirrors were 2u x 8u. They have since
+       been removed (cases E2 and E3).
      - settling bench, own row settling_residue (at most 0.2 LSB, every corner)
    * - C4
      - The trimmed error is judged on the schematic core, while an extraction that merges the HBTs into two
@@ -142,17 +143,17 @@ Findings of the first cut's review
      - high
      - The comparator's threshold is searched in the trim deck on the same sample and walked in the SAR before
        clipping. Own rows hold mean less 3 sigma of the -20 C code at 0 or more and mean plus 3 sigma of the 80 C
-       code at 255 or less. Mirror A is 4u x 16u. Open: the comparator (6.9 to 7.4 codes) and mirror B (7.1 to
-       8.1 codes) are far above their budgets, so both rows are missed (untrimmed spread by source, below).
-     - trim bench, own rows spread_cold_end and spread_hot_end, 20 seeds, every corner (listed in
-       signoff/pending)
+       code at 255 or less. Mirrors A and B are gone and the comparator was redesigned (cases E1 to E6); both
+       rows are met at every corner (untrimmed spread by source, below).
+     - trim bench, own rows spread_cold_end and spread_hot_end, 20 seeds, every corner
    * - D2
      - phi2 falls 18 ns after phi at fast and 35 ns at slow, so the p-latch hands the n-latch less gain at fast
        and the n-latch's offset grows there.
      - medium
      - The threshold is searched at every corner with mismatch. Runs with mismatch switched off per device pair
        show that the p-latch pair carries nearly all of today's offset. A longer pair moves the offset onto the
-       n-latch, so the latches must be resized together with the phi2 delay. Open.
+       n-latch. The input latch is now a degenerated NMOS pair (case E1), whose threshold sigma is 2.5 to
+       2.7 LSB at every corner.
      - trim bench threshold search, every corner; the design-failure note on the latch offset
    * - D3
      - The trim deck stood two PMOS diodes and a resistor in for the comparator, so no mismatch bench held it.
@@ -247,14 +248,14 @@ Untrimmed spread by source
 
 For every seed the trim bench prints each block's current ratio, read at its ports at code 0, and the
 comparator's threshold at -20 and 80 C. A ratio's relative sigma times the code's sensitivity to it gives that
-block's share of the code sigma. The sensitivity is 256 I_A/I_FS for the core, mirror A, mirror B and dacref
-(510 codes at -20 C, 710 at 80 C), 256 I_OFF/I_FS for the DAC offset (480) and the ideal code for the DAC's full
-scale. The comparator's share is the sigma of its threshold in LSB.
+block's share of the code sigma. The sensitivity is 256 I_A/I_FS for the core and dacref (510 codes at -20 C,
+710 at 80 C), 256 I_OFF/I_FS for the DAC offset (484) and the ideal code for the DAC's full scale. The
+comparator's share is the sigma of its threshold in LSB.
 
 The figures below come from one run, ``signoff sim signoff/tustempsar.toml trim --corner tt,slow,fast
---samples 20 -j 3`` at commit 1756fbb on the schematic, 20 seeds at each corner. The seeds draw the same device
-mismatch at every corner, so the corners differ by less than 0.4 code and one column shows the worst of the
-three. Codes, 1 sigma, at -20 C / 80 C:
+--samples 20 -j 7`` at commit cfa8d40, extracted core and schematic for the other blocks, 20 seeds at each
+corner. The seeds draw the same device mismatch at every corner, so the corners differ by less than 0.2 code and
+one column shows the worst of the three. Codes, 1 sigma, at -20 C / 80 C:
 
 .. list-table::
    :header-rows: 1
@@ -264,25 +265,17 @@ three. Codes, 1 sigma, at -20 C / 80 C:
      - ratio
      - codes, -20 / 80 C
      - budget
-   * - core
+   * - core (extracted)
      - I_PTAT / I_REF'
-     - 5.0 / 5.3
+     - 6.6 / 6.6
      - 5
-   * - mirror A (4u x 16u)
-     - I_A / I_PTAT
-     - 3.6 / 3.6
-     - 2
-   * - mirror B (2u x 8u)
-     - I_B / I_DAC at code 0
-     - 7.1 / 8.1
-     - 2
-   * - dacref
+   * - dacref (2u x 80u units)
      - I_REF'' / I_REF'
-     - 2.9 / 3.5
+     - 2.2 / 2.6
      - 3
    * - DAC offset
      - I_OFF / I_REF''
-     - 1.3 / 1.2
+     - 1.3 / 1.1
      - 1.5
    * - DAC full scale
      - I_FS / I_REF''
@@ -290,21 +283,20 @@ three. Codes, 1 sigma, at -20 C / 80 C:
      -
    * - comparator
      - threshold
-     - 6.9 / 7.4
+     - 2.6 / 2.7
      - 3
    * - root sum of squares
      -
-     - 12.0 / 13.2
+     - 7.5 / 7.7
      - 7
    * - code sigma, measured
      -
-     - 11.8 / 12.4
+     - 8.1 / 8.4
      -
 
-Mean less 3 sigma of the -20 C code is -2.6, -4.7 and -1.7 at tt, slow and fast, and mean plus 3 sigma of the
-80 C code is 270, 266 and 272, so both own rows are missed. The comparator and mirror B are the two terms far
-above their budget. The comparator's offset comes from its p-latch pair, and a longer pair moves the offset to
-the n-latch, as the design-failure note on the latch offset records. Mirror B cannot grow while its input is a
-diode that must settle the 64 LSB step in 95 ns. One seed of the sixty (fast, sample 16) clips at 255 at 80 C
-and has the worst trimmed error, 1.47 C.
-
+Mean less 3 sigma of the -20 C code is 2.4, 0.4 and 3.4 codes at tt, slow and fast, and mean plus 3 sigma of
+the 80 C code is 251.8, 247.4 and 254.3, so both own rows are met at every corner, with 0.4 code to spare at the
+cold end at slow and 0.7 at the hot end at fast. The worst trimmed error of the 60 runs is 1.07 C (fast, sample
+5). The core is now the largest term and is above its budget on the extracted layout (3.6 codes on the
+schematic core in a scratch run of 8 seeds), so the margins rest on it; the comparator and the DAC are within
+their budgets. Over the seeds the comparator's threshold sits on average 0.4 to 0.6 LSB below +0.5 LSB.
