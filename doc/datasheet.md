@@ -85,13 +85,12 @@ clipped code cannot be trimmed.
 
 ![trimmed error of 20 seeds](trim_seeds.png)
 
-The plot is drawn by doc/plot_trim.py from the trim runs of the CI run at commit 38de427 (20 mismatch seeds at
-each corner, extracted core, comparator threshold searched in each run). 19 of the 20 seeds stay within 0.85 C
-at every corner. Seed 9 does not: its core, mirror B and comparator errors add to about +37 codes, its 80 C code
-clips at 255, and the trim then reads 80 C up to 5.6 C low. The trimmed-error row (2.0 C) is therefore missed,
-and so is the rule that the mean plus 3 sigma of the untrimmed 80 C code stays at or below 255. The comparator's
-threshold (about 7 codes, 1 sigma) and mirror B (about 7 to 8 codes) are the two largest terms of that spread
-(doc/design_review.rst, untrimmed spread by source).
+The plot is drawn by doc/plot_trim.py from one run of the trim bench, `signoff sim signoff/tustempsar.toml trim
+--corner tt,slow,fast --samples 20` at commit cfa8d40 (20 mismatch seeds at each corner, extracted core,
+comparator threshold searched in each run). Every seed stays within 1.07 C after the 0/60 C trim, the worst at
+fast, seed 5. No seed clips: the mean less 3 sigma of the untrimmed -20 C code is 0.4 codes at slow (the worst
+corner) and the mean plus 3 sigma of the 80 C code is 254.3 at fast. The core's ratio is the largest term of
+that spread (doc/design_review.rst, untrimmed spread by source).
 
 ## Resolution
 
@@ -101,22 +100,20 @@ integrated over the decision window with the sampled kT/C of the reset release a
 
 ![resolution against N](resolution_tt.png)
 
-The plot is drawn by doc/plot_resolution.py from the noise bench's run at tt at commit b0d51a8
-(`signoff sim signoff/tustempsar.toml noise --corner tt --samples 0`), 200 blocks of 64 conversions at each of ten
-temperatures. Averaging follows 1/sqrt(N) up to about 8 conversions. Beyond that the noise below 7.8 kHz, which the
-mean does not average, flattens it.
+The plot is drawn by doc/plot_resolution.py from the noise bench's run at tt on the circuit of commit cfa8d40
+with the bench of commit a661ad4 (`signoff sim signoff/tustempsar.toml noise --corner tt --samples 0`), 200 blocks
+of 64 conversions at each of ten temperatures. Averaging follows 1/sqrt(N) up to about 32 conversions, beyond
+which the noise below 7.8 kHz, which the mean does not average, begins to flatten it.
 
 | parameter | slow | tt | fast | unit |
 |---|---|---|---|---|
-| white noise per decision, -20 / 27 / 80 C, kT/C included | 1.78 / 1.93 / 2.05 | 1.78 / 1.93 / 2.06 | 1.80 / 1.95 / 2.09 | LSB rms |
-| noise below 7.8 kHz, worst of the three temperatures | 0.205 | 0.199 | 0.192 | LSB rms |
-| resolution, one conversion | 0.784 | 0.775 | 0.779 | K rms |
-| resolution, mean of 32 conversions | 0.155 | 0.153 | 0.156 | K rms |
-| resolution gain, one over 32 | 5.05 | 5.07 | 5.01 | |
+| white noise per decision, -20 / 27 / 80 C, kT/C included | 1.51 / 1.61 / 1.71 | 1.57 / 1.69 / 1.78 | 1.66 / 1.80 / 1.87 | LSB rms |
+| noise below 7.8 kHz, worst of the three temperatures | 0.088 | 0.084 | 0.080 | LSB rms |
+| resolution, mean of 32 conversions | 0.123 | 0.128 | 0.124 | K rms |
 
-These are model estimates from the noise bench at commit b0d51a8. The resolution meets 0.2 K with a gain above 4
-at every corner and misses the 0.15 K stretch by a little. The noise below 7.8 kHz misses its own 0.12 LSB budget
-at every corner. Two thirds of it at 100 Hz is the flicker noise of the comparator's 1u x 4u p-latch pair.
+These are model estimates from the noise bench at commit a661ad4 (doc/noise.md). The resolution meets 0.2 K and
+the 0.15 K stretch at every corner, and the noise below 7.8 kHz meets its 0.12 LSB budget, because the input
+latch's flicker noise is divided by its degeneration.
 
 ## Test mode
 
@@ -128,8 +125,10 @@ whole conversion.
 
 ## Power and area
 
-The analog rail draws 65.1 uW during conversion at tt (3.3 V, 27 C), against 120 uW, in the convert bench of the
-CI run named in the README.
+The analog rail draws 80.6 uW during conversion at tt (3.3 V, 27 C), against 120 uW, in the convert bench
+(`signoff sim signoff/tustempsar.toml convert --corner tt` at commit cfa8d40). The static draw is 8.8 uA
+(29 uW). Most of the rest is crowbar current in the comparator's latch buffers while the degenerated input
+latch resolves, about 16 uA averaged over a cycle in a scratch transient of the trim deck at tt.
 
 | block | area (um2) | source |
 |---|---|---|
@@ -137,7 +136,7 @@ CI run named in the README.
 | sar_logic | 3,456 core area, in a 96.5 x 96.5 um die | placed and routed, flow/orfs.py |
 | current_dac | 5,000 | estimate, not drawn |
 | interface_mirrors | 2,000 | estimate, not drawn |
-| current_comparator and level shifters | 1,000 | estimate, not drawn |
+| current_comparator and level shifters | 3,000 | estimate, not drawn: 1,000 of devices, about 1,000 of rppd and 650 of MIM |
 
 The core is far above the 6,500 um2 that the architecture budgets, because its 119 mirror units of 0.5u x 40u
 and the 0.5u x 200u start-up pull-up set the width of their rows (doc/bipolar_core_layout.md). The logic's area
