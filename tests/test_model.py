@@ -1,5 +1,4 @@
 import os
-import stat
 import sys
 
 import pytest
@@ -8,6 +7,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import characterise  # noqa: E402
 import measure  # noqa: E402
+from test_whole_circuit import fake_ngspice  # noqa: E402
 
 TABLE = os.path.join(ROOT, "tests", "cases", "model_table_linear.txt")
 
@@ -46,14 +46,7 @@ SWEEP_LOG = ("sweep -30 i_b_0 1.6e-06\nsweep -30 i_a 1.8e-06\nsweep 90 i_b_0 1.6
 
 
 def fake_sweep(tmp_path, monkeypatch, log):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    tool = folder / "ngspice"
-    tool.write_text(f"#!/bin/sh\necho 'Note: Starting dynamic gmin stepping' >&2\ncat <<'END'\n{log}\nEND\n")
-    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fake_ngspice(tmp_path, monkeypatch, log, script="echo 'Note: Starting dynamic gmin stepping' >&2")
 
 
 def test_sweep_reads_its_rows_from_stdout(tmp_path, monkeypatch):
