@@ -4,7 +4,7 @@ tustempsar is a temperature-to-digital converter for a MEMS inertial-sensor chip
 makes a PTAT current and a reference current, and a current-mode SAR compares the PTAT current with an offset
 8-bit current DAC. It gives an 8-bit code every 2 us from a 5 MHz clock. Thermal noise at the comparator dithers
 the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves far below one code. 256 codes span
-128 K (0.5 K a code, code 0 at -34 C). The analog rail is 3.0 to 3.6 V, the logic rail 1.2 V, and the range
+127 K (0.5 K a code, code 0 near -32 C). The analog rail is 3.0 to 3.6 V, the logic rail 1.2 V, and the range
 -20 to 80 C.
 
 ```
@@ -23,49 +23,46 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-The figures come from one `.ci/run` on a fresh clone of commit 38de427 on 2026-12-23 (54.2 min of wall time on
-8 cores, against the 30 min aimed at): signoff/core.toml ended in SIGNOFF PASS, and signoff/tustempsar.toml in
-SIGNOFF FAIL, because the planted model fault of that commit gave no value at the fast corner (its DC sweep
-found no operating point). Every row was as listed in signoff/pending. The fault was changed after that run (l=1u
-in place of 0.45u, doc/noise.md) and checked only by running the noise bench on a patched copy at every corner,
-not by signoff's fault check or a whole CI run. The core is the extracted netlist of its layout in every bench that holds it, the other analog
-blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the resolution
-rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
--20 C) and fast (ff, 3.6 V, 80 C).
+The figures come from one `.ci/run` on a fresh clone of commit 2355fa6 on 2026-12-23 with an empty HOME
+(52.6 min of wall time on 8 cores, against the 30 min aimed at). signoff/core.toml and signoff/tustempsar.toml
+both ended in SIGNOFF PASS, with every row met and all three planted faults of tustempsar.toml and the layout
+fault of core.toml caught. The core is the extracted netlist of its layout in every bench that holds it, the
+other analog blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the
+resolution rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow
+(ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.47 | | 0.38 (least) |
-| codes at -20 / 80 C | at least 8 / at most 247 | 29 / 230 | 26 / 225 | 30 / 232 |
-| code span, 80 C less -20 C | at least 180 | | 199 | 202 (greatest) |
+| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.13 | 0.58 | 0.29 |
+| codes at -20 / 80 C | at least 8 / at most 247 | 25 / 226 | 22 / 221 | 26 / 229 |
+| code span, 80 C less -20 C | at least 180 | 201 | 199 | 203 |
 | forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
-| analog power during conversion, 27 C (uW) | at most 120 at tt | 65.1 | | |
-| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 | | | 5.63 (missed, seed 9) |
-| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | | -10.5 (missed) | |
-| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | | | 270.7 (missed) |
+| analog power during conversion, 27 C (uW) | at most 120 at tt | 80.6 | | |
+| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 (stretch 1.2) | | | 1.07 (worst) |
+| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | | 0.44 (worst) | |
+| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | | | 254.3 (worst) |
 | supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 |
 | core start-up after 1 us and 100 us ramps (us) | at most 20 | | 17.3 | |
 | core loop phase margin (deg) | at least 45 | | | 49.7 |
-| I_B residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | 0.082 | |
-| resolution at 32 conversions, model (K rms) | at most 0.2 | 0.153 | | 0.156 |
-| resolution gain, one over 32 conversions, model | at least 4 | 5.07 | | 5.01 |
-| white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.78 (least) | 2.09 (greatest) |
-| noise below 7.8 kHz, worst of -20/27/80 C (LSB) | at most 0.12 (own row) | 0.199 (missed) | 0.205 (missed) | 0.192 (missed) |
-| model against transistors, -20/27/80 C (LSB) | at most 1 | 1 | | 0 (least) |
+| settling residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | | 0.076 (worst) |
+| resolution at 32 conversions, model (K rms) | at most 0.2 (stretch 0.15) | 0.128 (worst) | 0.123 | |
+| resolution gain, one over 32 conversions, model | at least 4 | 5.39 (least) | | |
+| white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.51 (least) | 1.87 (greatest) |
+| noise below 7.8 kHz, worst of -20/27/80 C (LSB) | at most 0.12 (own row) | | 0.088 (worst) | |
+| model against transistors, -20/27/80 C (LSB) | at most 1 | | 1 (worst) | |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | routed logic: setup slack, hold slack (ns), route violations | at least 0, 0, at most 0 | 59.5, 0.178, 0 | | |
 
-A blank cell is a corner that is met and neither the worst nor the best. The trim and spread rows are missed
-because one seed in twenty adds core, mirror B and comparator errors to +37 codes and clips at 255, and the
-comparator's threshold and mirror B are far above their spread budgets (doc/design_review.rst, untrimmed spread
-by source). The other 57 trim runs are within 0.85 C. The noise below 7.8 kHz is mostly the flicker noise of
-the comparator's 1u x 4u p-latch pair. signoff/pending lists every miss with its reason.
+A blank cell is a corner that is met and neither the worst nor the best. The spread rows hold with little to
+spare: 0.4 code at the cold end at slow and 0.7 code at the hot end at fast. The extracted core's current ratio
+is now the largest term of the untrimmed spread (6.6 codes, 1 sigma, against a budget of 5), ahead of the
+comparator (2.5 to 2.7) and dacref (2.2 to 2.6), as the design review's spread by source shows. signoff/pending
+is empty.
 
-The trim bench is about four fifths of the CPU time of a CI run: 60 runs of about 3 min at one thread, in which
-each of 12 analyses solves its operating point from zero by gmin stepping and each comparison of the threshold
-search is a 200 ns transient of about 700 devices. The convert bench took 4.2 to 4.5 min of ngspice analysis
-time a corner, the agreement bench repeats those conversions with a 20 s DC sweep, and the noise bench takes
-about 2.3 min a corner.
+The trim bench is still the bulk of a CI run: 60 runs of about 4 min at one thread, in which each DC sweep solves
+its operating point from zero by gmin stepping and each comparison of the threshold search is a 200 ns transient.
+The whole CI run took 47 min for the tustempsar specification rows and 5 min for its faults. One temperature of
+the convert bench takes about 96 s of transient analysis.
 
 ## Use
 

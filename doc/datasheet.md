@@ -50,22 +50,22 @@ The code is the SAR's approximation of
     ideal = 256 * (I_PTAT - I_OFF) / I_FS
 
 with the currents as seen at the comparator's inputs and I_FS taken as 256/255 of I_B(0xFF) - I_B(0x00). The
-comparator's threshold sits at +0.5 LSB, so the code is the rounded ideal code. 256 codes span about 128 K, so
-one code is about 0.5 K and code 0 falls near -34 C.
+comparator's threshold sits at +0.5 LSB, so the code is the rounded ideal code. 256 codes span about 127 K, so
+one code is about 0.5 K and code 0 falls near -32 C.
 
 ![transfer at tt](transfer_tt.png)
 
 The plot is drawn by doc/plot_transfer.py from one nominal run of the trim bench at tt
-(`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0` at commit 315a672, extracted core). It shows
+(`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0` at commit 2355fa6, extracted core). It shows
 the code of a SAR walk over the DAC's measured bit weights, with the comparator's threshold found by a transient
 search in the same run, against the ideal code, and the error left after the 0/60 C trim.
 
 | parameter | slow | tt | fast | unit |
 |---|---|---|---|---|
-| code at -20 C | 26 | 29 | 30 | |
-| code at 80 C | 225 | 230 | 232 | |
-| code span, 80 C less -20 C | 199 | 201 | 202 | codes |
-| code against the ideal code, worst of -20, 27 and 80 C | 0.45 | 0.47 | 0.38 | LSB |
+| code at -20 C | 22 | 25 | 26 | |
+| code at 80 C | 221 | 226 | 229 | |
+| code span, 80 C less -20 C | 199 | 201 | 203 | codes |
+| code against the ideal code, worst of -20, 27 and 80 C | 0.58 | 0.13 | 0.29 | LSB |
 | forced-code decision step at the ideal code -2 and +2 | 1 | 1 | 1 | |
 
 These are whole-circuit transistor figures (the core extracted, the other analog blocks schematic, the logic's
