@@ -113,7 +113,7 @@ XRdio_b dsb vss vss rppd w=0.5u l=40u b=11
 * current divided by I*R and not by the device's own overdrive.
 Xnlatch_a na nb sa vss sg13_hv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 Xnlatch_b nb na sb vss sg13_hv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-XRsa sa vss vss rppd w=0.5u l=40u b=11 ; 250 kOhm, 0.6 to 0.8 V at the input currents
+XRsa sa vss vss rppd w=0.5u l=40u b=11 ; 250 kOhm, 0.4 to 0.6 V at the input currents
 XRsb sb vss vss rppd w=0.5u l=40u b=11
 
 * TRANSFER TO THE P-LATCH
