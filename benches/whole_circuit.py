@@ -51,38 +51,78 @@ def write_deck(deck, params, path):
 
 
 def run_ngspice(name, deck_path, folder, failures=(FAILURES,)):
-    """Run one deck and return its stdout and the reason it failed, or None.
+    """Run one deck and return its stdout and the reason it failed, or None."""
+    return run_side_by_side([(name, deck_path)], folder, failures)[0]
 
-    The echoed results are read from stdout alone, because a note that ngspice prints on stderr can
-    break into the middle of an echoed line. stderr goes to a file of its own and is searched for
-    failures as stdout is.
+
+def run_side_by_side(runs, folder, failures=(FAILURES,)):
+    """Run each (name, deck_path) in an ngspice process of its own, all at once, and wait for every one.
+
+    Returns the stdout and the reason it failed, or None, of each run in order. The echoed results are read
+    from stdout alone, because a note that ngspice prints on stderr can break into the middle of an echoed
+    line. stderr goes to a file of its own and is searched for failures as stdout is.
+
+    The runs share the folder, so each writes only its own NAME.log and NAME.err. d_cosim's Icarus writes
+    no file there as long as the model gives no lib_args, whose third entry would be a VVP log.
     """
-    log_path = os.path.join(folder, name + ".log")
-    errors_path = os.path.join(folder, name + ".err")
-    with open(log_path, "w") as log, open(errors_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=errors)
-    with open(log_path) as log:
-        text = log.read()
-    with open(errors_path) as errors:
-        errors_text = errors.read()
+    processes = []
+    try:
+        for name, deck_path in runs:
+            with open(os.path.join(folder, name + ".log"), "w") as log, \
+                    open(os.path.join(folder, name + ".err"), "w") as errors:
+                processes.append(subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder,
+                                                  stdout=log, stderr=errors))
+        statuses = [process.wait() for process in processes]
+    finally:
+        # a run that could not start, or an interrupted wait, leaves no ngspice behind
+        for process in processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    results = []
+    for (name, _), status in zip(runs, statuses):
+        log_path = os.path.join(folder, name + ".log")
+        errors_path = os.path.join(folder, name + ".err")
+        with open(log_path) as log:
+            text = log.read()
+        with open(errors_path) as errors:
+            errors_text = errors.read()
+        results.append((text, failure_of(text, errors_text, status, log_path, errors_path, failures)))
+    return results
+
+
+def failure_of(text, errors_text, status, log_path, errors_path, failures):
     for path, searched in ((log_path, text), (errors_path, errors_text)):
         for pattern in failures:
             failure = pattern.search(searched)
             if failure:
-                return text, f"{failure.group(0).strip()}; see {path}"
-    if result.returncode != 0:
-        return text, f"exit status {result.returncode}; see {log_path} and {errors_path}"
-    return text, None
+                return f"{failure.group(0).strip()}; see {path}"
+    if status != 0:
+        return f"exit status {status}; see {log_path} and {errors_path}"
+    return None
 
 
 def run_deck(name, deck, params, folder):
     """Run one transient and return its stdout; any ngspice error stops the bench."""
-    deck_path = os.path.join(folder, name + ".sp")
-    write_deck(deck, params, deck_path)
-    text, failure = run_ngspice(name, deck_path, folder)
-    if failure:
-        raise measure.MeasureError(f"{name}: {failure}")
-    return text
+    return run_decks([(name, deck, params)], folder)[name]
+
+
+def run_decks(runs, folder):
+    """Run each (name, deck, params) side by side and return their stdout by name.
+
+    Every run is waited for, and any that failed stops the bench with the reasons of all that failed.
+    """
+    paths = []
+    for name, deck, params in runs:
+        deck_path = os.path.join(folder, name + ".sp")
+        write_deck(deck, params, deck_path)
+        paths.append((name, deck_path))
+    results = run_side_by_side(paths, folder)
+    failures = [f"{name}: {failure}" for (name, _), (_, failure) in zip(paths, results) if failure]
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+    return {name: text for (name, _), (text, _) in zip(paths, results)}
 
 
 def raw_lines(text, bench, key):
@@ -98,13 +138,19 @@ def append_log(folder, lines):
 
 # CONVERT
 
-def convert(folder):
-    lines = []
+def convert_runs(folder):
+    """The three temperatures side by side, their lines logged and returned by temperature."""
+    texts = run_decks([(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature})
+                       for temperature in TEMPERATURES], folder)
+    found = {}
     for temperature in TEMPERATURES:
-        text = run_deck(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature}, folder)
-        found = raw_lines(text, "convert", temperature)
-        append_log(folder, found)
-        lines += found
+        found[temperature] = raw_lines(texts[f"convert_{temperature}"], "convert", temperature)
+        append_log(folder, found[temperature])
+    return found
+
+
+def convert(folder):
+    lines = [line for found in convert_runs(folder).values() for line in found]
     return measure.convert_figures(measure.read_raw(lines, "convert"))
 
 
@@ -122,10 +168,7 @@ def agreement(folder):
 
     transistor_codes = {}
     model_codes = {}
-    for temperature in TEMPERATURES:
-        text = run_deck(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature}, folder)
-        found = raw_lines(text, "convert", temperature)
-        append_log(folder, found)
+    for temperature, found in convert_runs(folder).items():
         code, _ = measure.temperature_figures(measure.read_raw(found, "convert"), temperature)
         transistor_codes[float(temperature)] = code
         codes = characterise.model_codes(binary, table, float(temperature), 2)
@@ -142,24 +185,29 @@ def code_bits(prefix, code):
     return {f"{prefix}_{bit}": (code >> bit) & 1 for bit in range(8)}
 
 
-def forced_pair(folder, name, first, second):
-    text = run_deck(name, "benches/testmode.sp", {**code_bits("first", first), **code_bits("second", second)}, folder)
-    found = raw_lines(text, "testmode", name)
-    append_log(folder, found)
-    return measure.read_raw(found, "testmode")[name]
+def forced_pairs(folder, pairs):
+    """Run each named (first, second) pair of codes side by side and return their values by name."""
+    texts = run_decks([(name, "benches/testmode.sp", {**code_bits("first", first), **code_bits("second", second)})
+                       for name, (first, second) in pairs.items()], folder)
+    values = {}
+    for name in pairs:
+        found = raw_lines(texts[name], "testmode", name)
+        append_log(folder, found)
+        values[name] = measure.read_raw(found, "testmode")[name]
+    return values
 
 
 def testmode(folder, forced=None):
     if forced is not None:
-        values = forced_pair(folder, "forced", forced, forced)
+        values = forced_pairs(folder, {"forced": (forced, forced)})["forced"]
         table = {"forced": {"code": forced, "decision": values["decision_second"], "vlogic": values["vlogic"]}}
         return measure.testmode_figures(table)
-    ends = forced_pair(folder, "ends", 0x00, 0xFF)
+    ends = forced_pairs(folder, {"ends": (0x00, 0xFF)})["ends"]
     ideal = measure.ideal_code(measure.port_current(ends["i_a"]), measure.port_current(ends["i_b_first"]),
                                measure.port_current(ends["i_b_second"]))
     below = min(max(math.floor(ideal) - 2, 0), 255)
     above = min(max(math.floor(ideal) + 2, 0), 255)
-    steps = forced_pair(folder, "steps", below, above)
+    steps = forced_pairs(folder, {"steps": (below, above)})["steps"]
     table = {"run": {"i_a": ends["i_a"], "i_b_low": ends["i_b_first"], "i_b_high": ends["i_b_second"],
                      "code_below": below, "code_above": above, "vlogic": steps["vlogic"],
                      "decision_below": steps["decision_first"], "decision_above": steps["decision_second"]}}

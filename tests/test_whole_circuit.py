@@ -73,7 +73,63 @@ def test_a_non_zero_exit_stops_the_bench(tmp_path, monkeypatch):
         whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
 
 
+def test_runs_go_side_by_side(tmp_path, monkeypatch):
+    # each stand-in waits until all three have started, so runs one after another would time out
+    script = ('name=$(basename "$2" .sp); touch "started_$name"; i=0\n'
+              'while [ "$(ls started_* | wc -l)" -lt 3 ]; do sleep 0.05; i=$((i+1)); [ $i -gt 200 ] && exit 1; done\n'
+              'echo "convert run started $(ls started_* | wc -l)"')
+    fake_ngspice(tmp_path, monkeypatch, "", script)
+    runs = [(f"convert_{t}", "benches/convert.sp", {"temperature": t}) for t in whole_circuit.TEMPERATURES]
+    texts = whole_circuit.run_decks(runs, str(tmp_path))
+    assert sorted(texts) == ["convert_-20", "convert_27", "convert_80"]
+    for name, text in texts.items():
+        assert "convert run started 3" in text
+        assert (tmp_path / f"{name}.sp").exists() and (tmp_path / f"{name}.err").exists()
+        assert f".param temperature={name.split('_')[1]}" in (tmp_path / f"{name}.sp").read_text()
+
+
+def test_one_failed_run_fails_the_bench_with_its_reason(tmp_path, monkeypatch):
+    script = 'case "$2" in *convert_27*) echo "doAnalyses: TRAN:  Timestep too small; time = 4.2e-07";; esac'
+    fake_ngspice(tmp_path, monkeypatch, "convert run code 29", script)
+    runs = [(f"convert_{t}", "benches/convert.sp", {"temperature": t}) for t in whole_circuit.TEMPERATURES]
+    with pytest.raises(measure.MeasureError) as failure:
+        whole_circuit.run_decks(runs, str(tmp_path))
+    assert str(failure.value).startswith("convert_27: Timestep too small")
+    assert "convert_27.log" in str(failure.value)
+    assert "convert_-20" not in str(failure.value) and "convert_80" not in str(failure.value)
+
+
+def test_every_failed_run_is_named(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "convert run code 29", 'case "$2" in *convert_27*) exit 0;; esac', status=3)
+    runs = [(f"convert_{t}", "benches/convert.sp", {"temperature": t}) for t in whole_circuit.TEMPERATURES]
+    with pytest.raises(measure.MeasureError) as failure:
+        whole_circuit.run_decks(runs, str(tmp_path))
+    assert str(failure.value).count("exit status 3") == 2
+    assert str(failure.value).startswith("convert_-20: exit status 3")
+    assert "; convert_80: exit status 3" in str(failure.value)
+    assert "convert_27:" not in str(failure.value)
+
+
+def test_a_run_that_cannot_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(OSError):
+        whole_circuit.run_decks([("one", "benches/convert.sp", {})], str(tmp_path))
+
+
 # FIGURES
+
+def stand_in(monkeypatch, run):
+    """Replaces the side-by-side runs by run(name, deck, params, folder) for each, recording what was asked."""
+    asked = []
+
+    def run_decks(runs, folder):
+        asked.append([name for name, _, _ in runs])
+        return {name: run(name, deck, params, folder) for name, deck, params in runs}
+
+    monkeypatch.setattr(whole_circuit, "run_decks", run_decks)
+    return asked
 
 def test_convert_keys_each_run_by_its_temperature(tmp_path, monkeypatch):
     codes = {"-20": (28, 0.3), "27": (122, -0.4), "80": (228, 0.1)}
@@ -85,8 +141,9 @@ def test_convert_keys_each_run_by_its_temperature(tmp_path, monkeypatch):
                   "code": code, "valid_v": 1.2, "supply_a": -25e-6, "vdd": 3.3}
         return "".join(f"convert run {key} {value!r}\n" for key, value in values.items())
 
-    monkeypatch.setattr(whole_circuit, "run_deck", run)
+    asked = stand_in(monkeypatch, run)
     figures = whole_circuit.convert(str(tmp_path))
+    assert asked == [["convert_-20", "convert_27", "convert_80"]]
     assert figures["code_cold"] == 28 and figures["code_hot"] == 228
     assert figures["error_room_lsb"] == pytest.approx(-0.4)
     assert figures["code_error_lsb"] == pytest.approx(0.4)
@@ -105,7 +162,7 @@ def forced_runs(tmp_path, monkeypatch, decisions):
                 f"testmode run i_b_second {i_b[second]!r}\ntestmode run decision_first {decisions[0]}\n"
                 f"testmode run decision_second {decisions[1]}\ntestmode run vlogic 1.2\n")
 
-    monkeypatch.setattr(whole_circuit, "run_deck", run)
+    stand_in(monkeypatch, run)
     return whole_circuit.testmode(str(tmp_path)), forced
 
 
@@ -119,3 +176,4 @@ def test_testmode_forces_two_codes_either_side_of_the_ideal_code(tmp_path, monke
 def test_testmode_swapped_decisions_give_a_negative_step(tmp_path, monkeypatch):
     figures, _ = forced_runs(tmp_path, monkeypatch, (0.0, 1.2))
     assert figures["decision_step"] == -1
+

@@ -112,7 +112,9 @@ kit's cell models run in Icarus (build/sar_logic.vvp, built by make), while ever
 shifters among them, stays transistors. The bridges switch at half the corner's dvdd, each input carries the
 gate capacitance of the netlist's pins, and each output is a ramp of the kit's unloaded edge behind 2.5 kOhm,
 so the load shapes the edge. Icarus cannot restart in one ngspice process, so benches/whole_circuit.py runs
-each transient in a process of its own.
+each transient in a process of its own. The convert bench and the transistor part of the agreement bench run
+their three temperatures side by side, one ngspice process each, so they take three threads for about the time
+of one temperature.
 
 A conversion is ten clock cycles. The rising edge loads the trial code and the comparator resets while the DAC
 settles, phi rises on the falling edge and the latch decides. Cycle 0 settles 0x80, cycles 1 to 8 decide bits
