@@ -70,10 +70,13 @@ trim: logic
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_first=$(T1) --at trim_second=$(T2) --out build/trim
 
 testmode: logic
-	@$(PYTHON) benches/measure.py check-code "$(CODE)"
-	@# A forced run prints no decision step, so signoff calls that row unmeasured; the decision itself must show.
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") --out build/testmode | tee build/testmode.log
-	@grep -q "decision=[01]" build/testmode.log || { echo "make testmode: no decision was measured" >&2; exit 1; }
+	@$(PYTHON) benches/measure.py check-code "$(CODE)" > /dev/null
+	@rm -rf build/testmode
+	@# A forced run gives no decision step, so signoff calls that row unmeasured and exits 1. The report
+	@# stands in for that status: it fails unless the run gave both a decision and an ideal code.
+	@$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at forced=$$($(PYTHON) benches/measure.py check-code "$(CODE)") \
+	  --out build/testmode > build/testmode.log 2>&1 || true
+	@$(PYTHON) benches/measure.py testmode-report build/testmode || { cat build/testmode.log >&2; exit 1; }
 
 core: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml

@@ -130,11 +130,44 @@ def agreement_figures(transistor_codes, model_codes):
 
 # TESTMODE
 
+def logic_level(voltage, vlogic):
+    """0 or 1 from a logic output; a voltage between 20 % and 80 % of the rail is no level at all."""
+    if -0.1 * vlogic < voltage < 0.2 * vlogic:
+        return 0
+    if 0.8 * vlogic < voltage < 1.1 * vlogic:
+        return 1
+    raise MeasureError(f"decision at {voltage:.3g} V is not a logic level of a {vlogic:.3g} V rail")
+
+
+def forced_figures(table):
+    """Forced code, its decision, and the ideal code from the end codes run at the same corner."""
+    if "decision_second" not in table.get("forced", {}):
+        raise MeasureError("the forced-code run gave no decision")
+    if "ends" not in table:
+        raise MeasureError("no run of the end codes 0x00 and 0xFF, so no ideal code")
+    code = need(table, "forced", "code")
+    if code != int(code) or not 0 <= code <= 255:
+        raise MeasureError(f"forced code {code:g} is not an 8-bit code")
+    ideal = ideal_code(port_current(need(table, "ends", "i_a")), port_current(need(table, "ends", "i_b_first")),
+                       port_current(need(table, "ends", "i_b_second")))
+    decision = logic_level(need(table, "forced", "decision_second"), need(table, "forced", "vlogic"))
+    return {"forced_code": int(code), "decision": decision, "ideal_code": ideal}
+
+
+def testmode_report(table):
+    """A forced-code run as a tester reads it."""
+    figures = forced_figures(table)
+    code = figures["forced_code"]
+    side = "above" if figures["decision"] else "below"
+    return "\n".join([f"forced code  0x{code:02X} ({code})",
+                      f"decision     {figures['decision']} (I_PTAT {side} the DAC current at the forced code)",
+                      f"ideal code   {figures['ideal_code']:.2f} (256*(I_PTAT-I_OFF)/I_FS from the 0x00 and 0xFF "
+                      f"run of the same corner)"])
+
+
 def testmode_figures(table):
     if "forced" in table:
-        threshold = need(table, "forced", "vlogic") / 2
-        return {"forced_code": need(table, "forced", "code"),
-                "decision": 1 if need(table, "forced", "decision") > threshold else 0}
+        return forced_figures(table)
     key = "run"
     i_a = port_current(need(table, key, "i_a"))
     i_b_low = port_current(need(table, key, "i_b_low"))
@@ -311,6 +344,19 @@ def convert_log(folder):
     return logs[0] if logs else None
 
 
+def run_log(folder, bench):
+    """The one run.log of a bench in a signoff sim folder."""
+    logs = sorted(glob.glob(os.path.join(folder, "**", bench, "**", "run.log"), recursive=True))
+    if len(logs) != 1:
+        raise MeasureError(f"{len(logs)} {bench} run.log files under {folder}; expected one")
+    return logs[0]
+
+
+def read_lines(path):
+    with open(path) as log:
+        return log.readlines()
+
+
 def print_table(folder):
     """The codes of a convert run beside their ideal codes."""
     log_path = convert_log(folder)
@@ -358,7 +404,8 @@ def follow(folder, command, poll=5.0):
 
 BENCHES = {"convert": convert_figures, "testmode": testmode_figures, "trim": trim_figures}
 USAGE = ("usage: measure.py convert|testmode|trim [LOG]\n"
-         "       measure.py table FOLDER | follow FOLDER COMMAND... | check-code CODE | check-trim T1 T2")
+         "       measure.py table FOLDER | testmode-report FOLDER | follow FOLDER COMMAND...\n"
+         "       measure.py check-code CODE | check-trim T1 T2")
 
 
 def run(argv):
@@ -371,6 +418,10 @@ def run(argv):
     if len(argv) == 3 and argv[1] == "check-code":
         print(parse_code(argv[2]))
         return
+    if len(argv) == 3 and argv[1] == "testmode-report":
+        path = run_log(argv[2], "testmode")
+        print(testmode_report(read_raw(read_lines(path), "testmode")))
+        return
     if len(argv) == 4 and argv[1] == "check-trim":
         parse_trim_points(argv[2], argv[3])
         return
@@ -378,8 +429,7 @@ def run(argv):
         raise MeasureError(USAGE)
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    with open(path) as log:
-        lines = log.readlines()
+    lines = read_lines(path)
     table = read_raw(lines, bench)
     if not table:
         raise MeasureError(f"no {bench} lines in {path}")

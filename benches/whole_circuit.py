@@ -199,9 +199,11 @@ def forced_pairs(folder, pairs):
 
 def testmode(folder, forced=None):
     if forced is not None:
-        values = forced_pairs(folder, {"forced": (forced, forced)})["forced"]
-        table = {"forced": {"code": forced, "decision": values["decision_second"], "vlogic": values["vlogic"]}}
-        return measure.testmode_figures(table)
+        # both pairs at once, because the ideal code from the end codes needs nothing of the forced run
+        append_log(folder, [f"testmode forced code {forced}"])
+        runs = forced_pairs(folder, {"ends": (0x00, 0xFF), "forced": (forced, forced)})
+        return measure.testmode_figures({"ends": runs["ends"], "forced": {**runs["forced"], "code": forced}})
+
     ends = forced_pairs(folder, {"ends": (0x00, 0xFF)})["ends"]
     ideal = measure.ideal_code(measure.port_current(ends["i_a"]), measure.port_current(ends["i_b_first"]),
                                measure.port_current(ends["i_b_second"]))

@@ -113,8 +113,80 @@ def test_testmode_codes_that_miss_the_ideal_fail():
         measure.testmode_figures(measure.read_raw(forced_code_lines(122.4, 121, 125), "testmode"))
 
 
+def forced_lines(code=0x80, ideal=122.6, decision=0.0):
+    """A forced-code run as whole_circuit.py logs it: the end codes, then the code held twice."""
+    offset = 1.594e-6
+    lines = [f"testmode forced code {code}"]
+    for name, value in (("i_a", offset + ideal * LSB), ("i_b_first", offset), ("i_b_second", offset + 255 * LSB),
+                        ("decision_first", 1.2), ("decision_second", 0.0), ("vlogic", 1.2)):
+        lines.append(f"testmode ends {name} {value!r}")
+    for name, value in (("i_a", offset + ideal * LSB), ("i_b_first", offset + code * LSB),
+                        ("i_b_second", offset + code * LSB), ("decision_first", decision),
+                        ("decision_second", decision), ("vlogic", 1.2)):
+        lines.append(f"testmode forced {name} {value!r}")
+    return lines
+
+
+def forced_report(lines):
+    return measure.testmode_report(measure.read_raw(lines, "testmode")).splitlines()
+
+
+def test_forced_code_report_below_the_ideal_code():
+    report = forced_report(forced_lines(0x70, 122.6, 1.2))
+    assert report[0].split()[2:] == ["0x70", "(112)"]
+    assert report[1].split()[1:4] == ["1", "(I_PTAT", "above"]
+    assert float(report[2].split()[2]) == pytest.approx(122.6, abs=0.005)
+
+
+def test_forced_code_report_above_the_ideal_code():
+    report = forced_report(forced_lines(0x80, 61.3, 0.0))
+    assert report[0].split()[2:] == ["0x80", "(128)"]
+    assert report[1].split()[1:4] == ["0", "(I_PTAT", "below"]
+    assert float(report[2].split()[2]) == pytest.approx(61.3, abs=0.005)
+
+
+@pytest.mark.parametrize("voltage,level", [(0.02, 0), (1.19, 1)])
+def test_decision_levels(voltage, level):
+    assert measure.logic_level(voltage, 1.2) == level
+
+
+@pytest.mark.parametrize("voltage", [0.6, 0.3, 0.9, -0.5, 1.5])
+def test_decision_between_the_levels_fails(voltage):
+    with pytest.raises(measure.MeasureError, match="not a logic level"):
+        measure.logic_level(voltage, 1.2)
+
+
+@pytest.mark.parametrize("dropped,message", [("testmode forced decision_second", "no decision"),
+                                             ("testmode forced ", "no decision"),
+                                             ("testmode ends ", "no ideal code"),
+                                             ("testmode ends i_b_second", "i_b_second"),
+                                             ("testmode forced code", "code")])
+def test_forced_code_report_with_a_missing_value_fails(dropped, message):
+    lines = [line for line in forced_lines() if not line.startswith(dropped)]
+    with pytest.raises(measure.MeasureError, match=message):
+        forced_report(lines)
+
+
+@pytest.mark.parametrize("code", ["256", "127.5"])
+def test_forced_code_that_is_no_8_bit_code_fails(code):
+    lines = [f"testmode forced code {code}" if line.startswith("testmode forced code") else line
+             for line in forced_lines()]
+    with pytest.raises(measure.MeasureError, match="8-bit"):
+        forced_report(lines)
+
+
+def test_forced_code_report_of_a_real_run():
+    with open(os.path.join(CASES, "testmode_forced_run.log")) as log:
+        report = forced_report(log.readlines())
+    assert report[0].split()[2] == "0x80"
+    assert report[1].split()[1] == "0"
+    # 255*(2.00124 - 1.60654)/(2.45196 - 1.60654), since I_FS is 256/255 of the end codes' span
+    assert float(report[2].split()[2]) == pytest.approx(119.05, abs=0.005)
+
+
 # TRIM
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 THRESHOLDS = {-20.0: 0.5, 80.0: 0.5}
 
 
@@ -280,6 +352,43 @@ def test_command_line_trim_without_a_threshold_fails(tmp_path):
 def test_command_line_trim_with_a_garbled_threshold_fails(tmp_path, line):
     result = run_trim(tmp_path, GRID + trim_lines() + [line, "trimthreshold 80 threshold_lsb 0.5"])
     assert result.returncode != 0
+
+
+def run_measure(*arguments):
+    return subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
+                           *arguments], capture_output=True, text=True)
+
+
+def signoff_folder(tmp_path, bench, case):
+    """A signoff sim output folder that holds one run.log of bench."""
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    with open(os.path.join(CASES, case)) as source:
+        (folder / "run.log").write_text(source.read())
+    return tmp_path
+
+
+
+def test_command_line_testmode_report(tmp_path):
+    result = run_measure("testmode-report", str(signoff_folder(tmp_path, "testmode", "testmode_forced_run.log")))
+    assert result.returncode == 0, result.stderr
+    assert [line.split()[0] for line in result.stdout.splitlines()] == ["forced", "decision", "ideal"]
+
+
+def test_command_line_report_of_a_folder_without_a_run_fails(tmp_path):
+    result = run_measure("testmode-report", str(tmp_path))
+    assert result.returncode != 0
+    assert "0 testmode run.log" in result.stderr
+
+
+
+def test_command_line_testmode_report_of_an_unforced_run_fails(tmp_path):
+    folder = tmp_path / "spec" / "testmode" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("\n".join(forced_code_lines(122.4, 120, 124)) + "\n")
+    result = run_measure("testmode-report", str(tmp_path))
+    assert result.returncode != 0
+    assert "no decision" in result.stderr
 
 
 # MAKE ARGUMENTS

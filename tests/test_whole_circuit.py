@@ -177,3 +177,28 @@ def test_testmode_swapped_decisions_give_a_negative_step(tmp_path, monkeypatch):
     figures, _ = forced_runs(tmp_path, monkeypatch, (0.0, 1.2))
     assert figures["decision_step"] == -1
 
+
+def test_forced_mode_runs_the_end_codes_beside_the_held_code(tmp_path, monkeypatch):
+    forced = []
+
+    def run(name, deck, params, folder):
+        first = sum(params[f"first_{bit}"] << bit for bit in range(8))
+        second = sum(params[f"second_{bit}"] << bit for bit in range(8))
+        forced.append((first, second))
+        decision = 1.2 if second < 122.6 else 0.0
+        return (f"testmode run i_a {OFFSET + 122.6 * LSB!r}\ntestmode run i_b_first {OFFSET + first * LSB!r}\n"
+                f"testmode run i_b_second {OFFSET + second * LSB!r}\ntestmode run decision_first {decision}\n"
+                f"testmode run decision_second {decision}\ntestmode run vlogic 1.2\n")
+
+    asked = stand_in(monkeypatch, run)
+    figures = whole_circuit.testmode(str(tmp_path), 0x80)
+    assert asked == [["ends", "forced"]]
+    assert forced == [(0x00, 0xFF), (0x80, 0x80)]
+    assert figures == {"forced_code": 0x80, "decision": 0, "ideal_code": pytest.approx(122.6)}
+
+    # the report reads the same figures back from the run's log
+    report = measure.testmode_report(measure.read_raw((tmp_path / "run.log").read_text().splitlines(), "testmode"))
+    assert report.splitlines()[0].split()[2] == "0x80"
+    assert report.splitlines()[1].split()[1] == "0"
+    assert report.splitlines()[2].split()[2] == "122.60"
+    assert whole_circuit.testmode(str(tmp_path), 0x70)["decision"] == 1

@@ -80,7 +80,7 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 | `make crossings` | the shortest bench of each block at four crossing corners outside the sign-off (crossings/crossings.toml); results in doc/crossings.md |
 | `make mc SEEDS=20` | trim bench with SEEDS mismatch seeds at every corner |
 | `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
-| `make testmode CODE=0x80` | forced-code mode with the DAC held at CODE, and its decision |
+| `make testmode CODE=0x80` | forced-code mode at tt with the DAC held at CODE: the code, its decision and the ideal code 256*(I_PTAT-I_OFF)/I_FS from a run of the end codes at the same corner; signoff's output goes to build/testmode.log |
 | `make flow` | places and routes sar_logic with OpenROAD-flow-scripts into build/flow, then prints its slack, route violations and core area |
 | `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |
 | `make noise N=32` | noise bench at tt: white and slow noise from .noise, then the model's resolution at 1 and 32 conversions (an estimate, doc/noise.md); N other than 32 reruns the model for means of N codes (about 2.5 min) |

@@ -117,11 +117,13 @@ latch's flicker noise is divided by its degeneration.
 
 ## Test mode
 
-With test_mode high the DAC holds test_code from the next clock edge and decision gives the comparator's result
-of every cycle, one edge later. valid stays low. A tester steps test_code to find the code where decision
-changes, and checks monotonicity without temperature steps. `make testmode CODE=0x80` runs one forced code on
-the whole circuit. A change of test_mode restarts the sequence at cycle 0, and the first valid code follows a
-whole conversion.
+With test_mode high the DAC holds test_code from the next clock edge and decision gives the comparator's result of
+every cycle, one edge later. valid stays low. A tester steps test_code to find the code where decision changes,
+and checks monotonicity without temperature steps. A decision of 1 means that I_PTAT is above the DAC current at
+the forced code, so the die is warmer than that code stands for. `make testmode CODE=0x80` runs one forced code on
+the whole circuit at tt and prints the code, its decision and the ideal code 256*(I_PTAT-I_OFF)/I_FS. The ideal
+code comes from a second run at the same corner with the end codes 0x00 and 0xFF. A change of test_mode restarts
+the sequence at cycle 0, and the first valid code follows a whole conversion.
 
 ## Power and area
 
