@@ -67,7 +67,10 @@ mc: logic
 
 trim: logic
 	@$(PYTHON) benches/measure.py check-trim "$(T1)" "$(T2)"
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_first=$(T1) --at trim_second=$(T2) --out build/trim
+	@rm -rf build/trim
+	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at trim_first=$(T1) --at trim_second=$(T2) --out build/trim \
+	  > build/trim.log 2>&1 || { cat build/trim.log >&2; exit 1; }
+	@$(PYTHON) benches/measure.py trim-table build/trim || { cat build/trim.log >&2; exit 1; }
 
 testmode: logic
 	@$(PYTHON) benches/measure.py check-code "$(CODE)" > /dev/null

@@ -13,6 +13,7 @@ import tempfile
 import time
 
 TEMPERATURES = {"cold": -20.0, "room": 27.0, "hot": 80.0}
+TRIM_GRID = [float(temperature) for temperature in range(-20, 85, 5)]
 
 
 class MeasureError(Exception):
@@ -303,6 +304,43 @@ def trim_figures(table, thresholds, first=0.0, second=60.0):
     return figures
 
 
+def trim_run(lines, path="the log"):
+    """Sweep, thresholds and trim temperatures of one trim run's log."""
+    table = read_raw(lines, "trim")
+    if not table:
+        raise MeasureError(f"no trim lines in {path}")
+    thresholds = read_raw(lines, "trimthreshold")
+    if not thresholds:
+        raise MeasureError(f"no comparator threshold in {path}")
+    grid = read_raw(lines, "trimpoints")
+    return table, read_thresholds(thresholds), need(grid, "grid", "first"), need(grid, "grid", "second")
+
+
+def trim_table(lines, path="the log"):
+    """Code, trimmed reading and residual error at each temperature of the trim grid, then the worst error."""
+    table, thresholds, first, second = trim_run(lines, path)
+    points = trim_points(table, thresholds)
+    missing = sorted(set(TRIM_GRID) - set(points))
+    if missing:
+        raise MeasureError(f"no trim values at {', '.join(f'{t:g}' for t in missing)} C in {path}")
+    errors = trim_errors({t: (code, ideal) for t, (code, ideal, _) in points.items()}, first, second)
+
+    rows = [f"two-point trim at {first:g} and {second:g} C, quantization excluded",
+            f"{'temperature':>12} {'code':>6} {'reading':>10} {'error':>8}"]
+    for temperature in TRIM_GRID:
+        error = hundredths(errors[temperature])
+        rows.append(f"{temperature:>10.0f} C {points[temperature][0]:>6.0f} "
+                    f"{temperature + error:>8.2f} C {error:>+6.2f} C")
+    worst = max(TRIM_GRID, key=lambda t: abs(errors[t]))
+    rows.append(f"worst residual error {hundredths(errors[worst]):+.2f} C at {worst:g} C")
+    return "\n".join(rows)
+
+
+def hundredths(value):
+    # adding 0.0 turns a rounded -0.0 into 0.0, so no "-0.00" is printed
+    return round(value, 2) + 0.0
+
+
 # ARGUMENTS OF THE MAKE TARGETS
 
 def parse_code(text):
@@ -324,7 +362,7 @@ def parse_trim_points(first_text, second_text):
             value = float(text)
         except ValueError:
             raise MeasureError(f"{name}={text} is not a temperature in C") from None
-        if not -20 <= value <= 80 or value % 5 != 0:
+        if value not in TRIM_GRID:
             raise MeasureError(f"{name}={text} is not on the trim sweep (-20 to 80 C in 5 C steps)")
         points.append(value)
     if points[0] == points[1]:
@@ -404,7 +442,7 @@ def follow(folder, command, poll=5.0):
 
 BENCHES = {"convert": convert_figures, "testmode": testmode_figures, "trim": trim_figures}
 USAGE = ("usage: measure.py convert|testmode|trim [LOG]\n"
-         "       measure.py table FOLDER | testmode-report FOLDER | follow FOLDER COMMAND...\n"
+         "       measure.py table FOLDER | trim-table FOLDER | testmode-report FOLDER | follow FOLDER COMMAND...\n"
          "       measure.py check-code CODE | check-trim T1 T2")
 
 
@@ -418,6 +456,10 @@ def run(argv):
     if len(argv) == 3 and argv[1] == "check-code":
         print(parse_code(argv[2]))
         return
+    if len(argv) == 3 and argv[1] == "trim-table":
+        path = run_log(argv[2], "trim")
+        print(trim_table(read_lines(path), path))
+        return
     if len(argv) == 3 and argv[1] == "testmode-report":
         path = run_log(argv[2], "testmode")
         print(testmode_report(read_raw(read_lines(path), "testmode")))
@@ -430,17 +472,12 @@ def run(argv):
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     lines = read_lines(path)
-    table = read_raw(lines, bench)
-    if not table:
-        raise MeasureError(f"no {bench} lines in {path}")
     if bench == "trim":
-        points = read_raw(lines, "trimpoints")
-        thresholds = read_raw(lines, "trimthreshold")
-        if not thresholds:
-            raise MeasureError(f"no comparator threshold in {path}")
-        figures = trim_figures(table, read_thresholds(thresholds),
-                               need(points, "grid", "first"), need(points, "grid", "second"))
+        figures = trim_figures(*trim_run(lines, path))
     else:
+        table = read_raw(lines, bench)
+        if not table:
+            raise MeasureError(f"no {bench} lines in {path}")
         figures = BENCHES[bench](table)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -48,6 +48,26 @@ sys.exit({status})
     return f"SIGNOFF={tool}"
 
 
+def test_trim_prints_the_table_and_keeps_the_log(tmp_path):
+    result = make("trim", "T1=0", "T2=60", stand_in(tmp_path, "trim_tt_run.log"))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "two-point trim at 0 and 60 C, quantization excluded"
+    assert lines[2].split()[:3] == ["-20", "C", "25"]
+    assert lines[-1] == "worst residual error +0.10 C at 80 C"
+    assert "stand-in" not in result.stdout + result.stderr
+    with open(os.path.join(ROOT, "build", "trim.log")) as log:
+        assert "stand-in signoff sim of trim" in log.read()
+
+
+@pytest.mark.parametrize("case,status", [("trim_tt_run.log", 1), ("", 0)])
+def test_trim_that_fails_prints_the_log(tmp_path, case, status):
+    result = make("trim", stand_in(tmp_path, case, status))
+    assert result.returncode != 0
+    assert "stand-in signoff sim of trim" in result.stderr
+    assert "worst residual" not in result.stdout
+
+
 def test_testmode_prints_the_report(tmp_path):
     # signoff exits 1 on a forced run, whose decision step it cannot find
     result = make("testmode", "CODE=0x80", stand_in(tmp_path, "testmode_forced_run.log", status=1))

@@ -354,6 +354,79 @@ def test_command_line_trim_with_a_garbled_threshold_fails(tmp_path, line):
     assert result.returncode != 0
 
 
+# TRIM TABLE
+
+SEARCHES = ["trimthreshold -20 threshold_lsb 0.5", "trimthreshold 80 threshold_lsb 0.5"]
+
+
+def trim_table_rows(lines):
+    """The table's rows as (temperature, code, reading, error), and its closing line."""
+    report = measure.trim_table(lines).splitlines()
+    rows = [row.split() for row in report[2:-1]]
+    return [(float(r[0]), int(r[2]), float(r[3]), float(r[5])) for r in rows], report[-1]
+
+
+def test_trim_table_of_a_curved_converter():
+    # 0.001 code/C^2 bow about 30 C at 2 codes/C, trimmed at 0 and 60 C: 1.6 codes, so 0.8 C high at -20 C
+    rows, worst = trim_table_rows(GRID + trim_lines(curvature=0.001) + SEARCHES)
+    assert [row[0] for row in rows] == [float(t) for t in range(-20, 85, 5)]
+    assert rows[0][2:] == (pytest.approx(-19.2, abs=0.011), pytest.approx(0.8, abs=0.011))
+    assert rows[4][3] == 0.0 and rows[16][3] == 0.0
+    # ideal code 88.4 at 10 C, 0.5 code below the line through the trim points
+    assert rows[6] == (10.0, 88, pytest.approx(9.75, abs=0.011), pytest.approx(-0.25, abs=0.011))
+    # the bow is as large at 80 C as at -20 C
+    assert worst.split()[3:6] == ["+0.80", "C", "at"] and worst.split()[6] in ("-20", "80")
+
+
+def test_trim_table_error_carries_its_sign():
+    rows, worst = trim_table_rows(GRID + trim_lines(curvature=-0.001) + SEARCHES)
+    assert rows[0][2:] == (pytest.approx(-20.8, abs=0.011), pytest.approx(-0.8, abs=0.011))
+    assert worst.startswith("worst residual error -0.80 C")
+
+
+@pytest.mark.parametrize("offset_code,where", [(30.0, "-20"), (100.0, "80")])
+def test_trim_table_names_the_worst_end(offset_code, where):
+    # clipped at code 0 when cold, then at code 255 when hot
+    rows, worst = trim_table_rows(GRID + trim_lines(offset_code=offset_code) + SEARCHES)
+    errors = [abs(row[3]) for row in rows]
+    assert worst.split()[6] == where
+    assert abs(float(worst.split()[3])) == max(errors)
+    assert max(errors) > 2.0
+
+
+def test_trim_table_at_other_trim_points():
+    lines = ["trimpoints grid first 10", "trimpoints grid second 40"] + trim_lines(curvature=0.0012) + SEARCHES
+    report = measure.trim_table(lines).splitlines()
+    assert report[0].startswith("two-point trim at 10 and 40 C")
+    # a bow of 0.0012*(t-30)^2 codes leaves 1.988 codes/C between 10 and 40 C, so code 231 at 80 C reads
+    # 10 + 142.52/1.988 = 81.69 C
+    assert report[-2].split()[2:] == ["231", "81.69", "C", "+1.69", "C"]
+    assert report[-1].split()[3:] == ["+1.69", "C", "at", "80", "C"]
+
+
+def test_trim_table_of_a_real_run_agrees_with_the_trim_figures():
+    with open(os.path.join(CASES, "trim_tt_run.log")) as log:
+        lines = log.readlines()
+    rows, worst = trim_table_rows(lines)
+    assert len(rows) == 21
+    assert (rows[0][1], rows[-1][1]) == (25, 225)
+    figures = measure.trim_figures(*measure.trim_run(lines))
+    assert abs(float(worst.split()[3])) == pytest.approx(figures["error_c"], abs=0.005)
+
+
+@pytest.mark.parametrize("dropped", ["trim 35 ", "trim 80 i_a", "trimpoints grid second", "trimthreshold"])
+def test_trim_table_with_a_missing_input_fails(dropped):
+    lines = [line for line in GRID + trim_lines() + SEARCHES if not line.startswith(dropped)]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_table(lines)
+
+
+def test_trim_table_with_a_garbled_line_fails():
+    lines = GRID + trim_lines() + SEARCHES + ["trim 35 i_a 1.7e-06 A"]
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.trim_table(lines)
+
+
 def run_measure(*arguments):
     return subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
                            *arguments], capture_output=True, text=True)
@@ -368,6 +441,13 @@ def signoff_folder(tmp_path, bench, case):
     return tmp_path
 
 
+def test_command_line_trim_table(tmp_path):
+    result = run_measure("trim-table", str(signoff_folder(tmp_path, "trim", "trim_tt_run.log")))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 24
+    assert lines[-1].startswith("worst residual error")
+
 
 def test_command_line_testmode_report(tmp_path):
     result = run_measure("testmode-report", str(signoff_folder(tmp_path, "testmode", "testmode_forced_run.log")))
@@ -375,11 +455,19 @@ def test_command_line_testmode_report(tmp_path):
     assert [line.split()[0] for line in result.stdout.splitlines()] == ["forced", "decision", "ideal"]
 
 
-def test_command_line_report_of_a_folder_without_a_run_fails(tmp_path):
-    result = run_measure("testmode-report", str(tmp_path))
+@pytest.mark.parametrize("command,bench", [("trim-table", "trim"), ("testmode-report", "testmode")])
+def test_command_line_report_of_a_folder_without_a_run_fails(tmp_path, command, bench):
+    result = run_measure(command, str(tmp_path))
     assert result.returncode != 0
-    assert "0 testmode run.log" in result.stderr
+    assert f"0 {bench} run.log" in result.stderr
 
+
+def test_command_line_trim_table_of_two_runs_fails(tmp_path):
+    signoff_folder(tmp_path / "one", "trim", "trim_tt_run.log")
+    signoff_folder(tmp_path / "two", "trim", "trim_tt_run.log")
+    result = run_measure("trim-table", str(tmp_path))
+    assert result.returncode != 0
+    assert "2 trim run.log" in result.stderr
 
 
 def test_command_line_testmode_report_of_an_unforced_run_fails(tmp_path):

@@ -69,9 +69,12 @@ the convert bench takes about 96 s of transient analysis.
 Two commands do the whole set-up on a fresh machine with the tools below:
 
 ```
-make typ     # the whole converter at typical, each code beside its ideal code (about 4 min)
+make typ     # the whole converter at typical, each code beside its ideal code (2.0 min)
 make test    # the project's own tests, then signoff run on signoff/core.toml and signoff/tustempsar.toml (what CI runs)
 ```
+
+The make typ time is the wall time of `time make typ` at commit 8950c3a on an 8-core machine that other jobs
+shared (load average about 5). The three temperatures run side by side, so the target takes about as long as one of them.
 
 | target | runs |
 |---|---|
@@ -79,7 +82,7 @@ make test    # the project's own tests, then signoff run on signoff/core.toml an
 | `make corners` | every transistor bench at tt, slow and fast |
 | `make crossings` | the shortest bench of each block at four crossing corners outside the sign-off (crossings/crossings.toml); results in doc/crossings.md |
 | `make mc SEEDS=20` | trim bench with SEEDS mismatch seeds at every corner |
-| `make trim T1=0 T2=60` | two-point trim at T1 and T2 on the trim sweep's 5 C grid, residual error over -20 to 80 C |
+| `make trim T1=0 T2=60` | two-point trim bench at tt with T1 and T2 on the trim sweep's 5 C grid: code, trimmed reading and residual error every 5 C from -20 to 80 C, then the worst residual; signoff's output goes to build/trim.log |
 | `make testmode CODE=0x80` | forced-code mode at tt with the DAC held at CODE: the code, its decision and the ideal code 256*(I_PTAT-I_OFF)/I_FS from a run of the end codes at the same corner; signoff's output goes to build/testmode.log |
 | `make flow` | places and routes sar_logic with OpenROAD-flow-scripts into build/flow, then prints its slack, route violations and core area |
 | `make core` | draws the bipolar core (build/bipolar_core.gds), then signoff/core.toml: DRC, LVS, extraction and the supply sweep on the extracted core |

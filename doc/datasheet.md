@@ -79,9 +79,9 @@ and c2 at T2, the temperature is
 
     T = T1 + (code - c1) * (T2 - T1) / (c2 - c1)
 
-`make trim T1= T2=` runs this on the DC trim bench and prints the worst residual over -20 to 80 C, with the
-rounding of an ideal quantiser taken out. The untrimmed code must stay inside 0 to 255 at both ends, because a
-clipped code cannot be trimmed.
+`make trim T1= T2=` runs this on the DC trim bench at tt. It prints the code, the trimmed reading and its error at
+every 5 C from -20 to 80 C, then the worst residual, with the rounding of an ideal quantiser taken out. The
+untrimmed code must stay inside 0 to 255 at both ends, because a clipped code cannot be trimmed.
 
 ![trimmed error of 20 seeds](trim_seeds.png)
 
