@@ -272,6 +272,71 @@ def block_ratios(table, key):
             "full_scale": full_scale(i_b_zero, i_b_full) / i_dacref}
 
 
+# BIT WEIGHTS ON THE GRID
+# The trim sweep reads code 0 and code 255 on the 5 C grid, and between two grid points each of bits 0 to 6
+# alone and code 127: once between -20 and 20 C and once between 40 and 80 C (see the trim deck's DAC CODE).
+# A reading's share of the full span I_B(255) - I_B(0) hardly moves with temperature, so it is taken linearly
+# in temperature through its two readings and scaled by the span at each grid temperature. Bit 7 takes what
+# code 127 leaves of the span.
+
+READINGS = [f"i_b_bit{bit}" for bit in range(7)] + ["i_b_127"]
+
+
+def grid_table(table):
+    """The sweep's grid temperatures, each with I_B at every bit alone brought to it."""
+    grid = {float(key): key for key, values in table.items() if "i_b_0" in values}
+    shares = {}
+    for key, values in table.items():
+        for name, value in values.items():
+            if name not in READINGS and not name.startswith("i_b_bit"):
+                continue
+            temperature = float(key)
+            if name not in READINGS or temperature in grid:
+                raise MeasureError(f"{name} at {key} C is not a reading of the trim sweep between grid points")
+            sides = [grid.get(temperature - 2.5), grid.get(temperature + 2.5)]
+            if None in sides:
+                raise MeasureError(f"{name} at {key} C has no grid point 2.5 C either side")
+            zero = sum(port_current(need(table, side, "i_b_0")) for side in sides) / 2
+            span = sum(bit_span(table, side) for side in sides) / 2
+            shares.setdefault(name, []).append((temperature, (port_current(value) - zero) / span))
+    missing = [name for name in READINGS if name not in shares]
+    if missing:
+        raise MeasureError(f"the sweep never reads {', '.join(missing)}")
+    result = {}
+    for temperature, key in grid.items():
+        values = dict(table[key])
+        zero = port_current(need(table, key, "i_b_0"))
+        span = bit_span(table, key)
+        for bit in range(7):
+            values[f"i_b_bit{bit}"] = zero + line_through(shares[f"i_b_bit{bit}"], temperature) * span
+        values["i_b_bit7"] = zero + (1.0 - line_through(shares["i_b_127"], temperature)) * span
+        result[key] = values
+    return result
+
+
+def bit_span(table, key):
+    span = port_current(need(table, key, "i_b_255")) - port_current(need(table, key, "i_b_0"))
+    if span <= 0:
+        raise MeasureError(f"I_B does not rise from code 0 to code 255 at {key} C")
+    return span
+
+
+def line_through(points, temperature):
+    """Value at temperature on the straight line through the nearest two points, or the one point."""
+    points = sorted(points)
+    if len(points) == 1:
+        return points[0][1]
+    pair = points[:2]
+    for lower, upper in zip(points, points[1:]):
+        pair = [lower, upper]
+        if temperature <= upper[0]:
+            break
+    (t0, v0), (t1, v1) = pair
+    if t1 == t0:
+        raise MeasureError(f"two readings at {t0:g} C")
+    return v0 + (temperature - t0) / (t1 - t0) * (v1 - v0)
+
+
 def trim_key(table, temperature):
     for key in table:
         if float(key) == temperature:
@@ -309,6 +374,7 @@ def trim_run(lines, path="the log"):
     table = read_raw(lines, "trim")
     if not table:
         raise MeasureError(f"no trim lines in {path}")
+    table = grid_table(table)
     thresholds = read_raw(lines, "trimthreshold")
     if not thresholds:
         raise MeasureError(f"no comparator threshold in {path}")

@@ -1,5 +1,4 @@
 * tustempsar trim: signal path and comparator, DAC bit weights in DC, then the comparator's threshold by search
-.param b7=0 b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .param trim_first=0 trim_second=60
 .param search_ohm=1e15
 .csparam trim_first={trim_first}
@@ -27,32 +26,48 @@ rphi phi_source phi_logic 1k
 xshiftphi avdd dvdd vss phi_logic phi phib level_shifter
 
 * SEARCH CURRENT INTO THE COMPARATOR B INPUT
-* Open (1 POhm) during the DC sweeps; 10 MOhm from a set level during the search.
+* Open (1 POhm) during the DC sweep; 10 MOhm from a set level during the search.
 vsearch search_source 0 0
 rsearch search_source inb {search_ohm}
 
 * DAC CODE
-vd7 d7 0 {b7*vdd}
-vdb7 db7 0 {(1-b7)*vdd}
-vd6 d6 0 {b6*vdd}
-vdb6 db6 0 {(1-b6)*vdd}
-vd5 d5 0 {b5*vdd}
-vdb5 db5 0 {(1-b5)*vdd}
-vd4 d4 0 {b4*vdd}
-vdb4 db4 0 {(1-b4)*vdd}
-vd3 d3 0 {b3*vdd}
-vdb3 db3 0 {(1-b3)*vdd}
-vd2 d2 0 {b2*vdd}
-vdb2 db2 0 {(1-b2)*vdd}
-vd1 d1 0 {b1*vdd}
-vdb1 db1 0 {(1-b1)*vdd}
-vd0 d0 0 {b0*vdd}
-vdb0 db0 0 {(1-b0)*vdd}
+* In the first DC sweep the code follows the temperature, so that one sweep reads every code it needs without
+* solving an operating point again (an operating point from zero takes 5 to 9 s). The sweep's cost is in its
+* temperature steps (about 0.17 s each at tt, whatever the code), not in its code steps, so it has few: -20 to
+* 82.5 C in 2.5 C steps, code 0 on the 5 C grid and one code between two grid points: bits 0 to 6 alone, then
+* code 127, between -20 and 20 C and again between 40 and 80 C. Bit 7 alone is not read: the steps to and from
+* it found no operating point by Newton at some temperatures and went back to gmin stepping (6 s each), while
+* code 127 did not. The figures take each reading's share of the full span I_B(255) - I_B(0) linearly between
+* its two temperatures, and bit 7 as the span less code 127's share; DC superposition holds to 5 digits here
+* (at -20 C, tt: I_B(127) + I_B(128) - I_B(0) = I_B(255) = 2.45558 uA). Code 255 has a sweep of its own: its
+* dump node carries no current, and from there no step to another code found its operating point by Newton
+* (each such step went back to gmin stepping, 5 to 9 s). Elsewhere, with code_mode at 1, the code comes from
+* vcode.
+.func between_code(j) {j < 6.5 ? pow(2, j) : (j < 7.5 ? 127 : (j > 11.5 && j < 18.5 ? pow(2, j - 12) : (j < 19.5 ? 127 : 0)))}
+.func dac_bit(c, b) {floor((c + 0.5)/pow(2, b)) - 2*floor((c + 0.5)/pow(2, b + 1))}
+vmode code_mode 0 0
+vcode code_set 0 0
+Bindex sweep_index 0 V = floor((temper + 20)/2.5 + 0.5)
+Bcode code 0 V = v(code_mode) > 0.5 ? v(code_set) : (v(sweep_index) - 2*floor(v(sweep_index)/2) > 0.5 ? between_code((v(sweep_index) - 1)/2) : 0)
+Bd7 d7 0 V = {vdd}*dac_bit(v(code), 7)
+Bd6 d6 0 V = {vdd}*dac_bit(v(code), 6)
+Bd5 d5 0 V = {vdd}*dac_bit(v(code), 5)
+Bd4 d4 0 V = {vdd}*dac_bit(v(code), 4)
+Bd3 d3 0 V = {vdd}*dac_bit(v(code), 3)
+Bd2 d2 0 V = {vdd}*dac_bit(v(code), 2)
+Bd1 d1 0 V = {vdd}*dac_bit(v(code), 1)
+Bd0 d0 0 V = {vdd}*dac_bit(v(code), 0)
+Bdb7 db7 0 V = {vdd} - v(d7)
+Bdb6 db6 0 V = {vdd} - v(d6)
+Bdb5 db5 0 V = {vdd} - v(d5)
+Bdb4 db4 0 V = {vdd} - v(d4)
+Bdb3 db3 0 V = {vdd} - v(d3)
+Bdb2 db2 0 V = {vdd} - v(d2)
+Bdb1 db1 0 V = {vdd} - v(d1)
+Bdb0 db0 0 V = {vdd} - v(d0)
 
 * Some mismatch seeds find no operating point without a shunt; 1 TOhm on every node leaks at most 3.6 pA.
-* Some seeds stop on "timestep too small" in the core at phi2's edge; trtol=1 carries them through, as in the
-* convert deck.
-.options method=gear rshunt=1e12 gmin=1e-11 noinit trtol=1
+.options method=gear rshunt=1e12 gmin=1e-11 noinit
 .probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:4)
 * The comparator sinks its input currents and reads them positive; the core sources and reads negative.
 
@@ -65,7 +80,62 @@ alterparam npn13g2 selft=0
 echo "trimpoints grid first $&trim_first"
 echo "trimpoints grid second $&trim_second"
 
-* Search temperatures and what the search needs of each, kept in the constant plot across the sweeps.
+* DC SWEEPS
+* Code 0 on the 5 C grid and one code between grid points, -20 to 82.5 C (see DAC CODE above).
+reset
+dc temp -20 82.5 2.5
+let count = length(xcomparator:b#branch)
+if count < 42
+  echo "trim sweep stopped at point $&count of 42"
+end
+let index = 0
+while index < count
+  let temperature = -20 + 2.5*index
+  let current = xcomparator:b#branch[index]
+  let between = (index - 1)/2
+  if index - 2*floor(index/2) = 0
+    echo "trim $&temperature i_b_0 $&current"
+    let current = xcomparator:a#branch[index]
+    echo "trim $&temperature i_a $&current"
+    let current = xcore:ptat#branch[index]
+    echo "trim $&temperature i_ptat $&current"
+    let current = xcore:ref#branch[index]
+    echo "trim $&temperature i_ref $&current"
+    let current = xmirrors:dacref#branch[index]
+    echo "trim $&temperature i_dacref $&current"
+  else
+    let bit = between
+    if between > 11
+      let bit = between - 12
+    end
+    if bit >= 0 & bit < 7 & (between < 8 | between > 11) & between < 20
+      echo "trim $&temperature i_b_bit$&bit $&current"
+    end
+    if bit = 7 & (between = 7 | between = 19)
+      echo "trim $&temperature i_b_127 $&current"
+    end
+  end
+  let index = index + 1
+end
+
+reset
+alter vmode dc = 1
+alter vcode dc = 255
+dc temp -20 80 5
+let count = length(xcomparator:b#branch)
+if count < 21
+  echo "trim code 255 sweep stopped at point $&count of 21"
+end
+let index = 0
+while index < count
+  let temperature = -20 + 5*index
+  let current = xcomparator:b#branch[index]
+  echo "trim $&temperature i_b_255 $&current"
+  let index = index + 1
+end
+
+* What each search needs at -20 and 80 C, from the grid points: I_A, I_B and the B input's voltage at codes 0
+* and 255.
 setplot const
 let search_temperatures = vector(2)
 let search_temperatures[0] = -20
@@ -75,81 +145,46 @@ let search_ib0 = vector(2)
 let search_ib255 = vector(2)
 let search_vdac0 = vector(2)
 let search_vdac255 = vector(2)
-
-* DAC WEIGHTS
-* Code 0, each bit alone, then code 255: the figures walk a SAR over these weights.
-foreach code 0 1 2 4 8 16 32 64 128 255
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    alterparam b$bit = $&level
-  end
-  reset
-  dc temp -20 80 5
-
-  if $code = 0
-    set name = i_b_0
-  else
-    if $code = 255
-      set name = i_b_255
-    else
-      let position = log($code)/log(2) + 0.5
-      let position = floor(position)
-      set name = i_b_bit$&position
-    end
-  end
-
-  let count = length(xcomparator:b#branch)
-  let index = 0
-  while index < count
-    let temperature = -20 + 5*index
-    let current = xcomparator:b#branch[index]
-    echo "trim $&temperature $name $&current"
-    if $code = 0
-      let current = xcomparator:a#branch[index]
-      echo "trim $&temperature i_a $&current"
-      let current = xcore:ptat#branch[index]
-      echo "trim $&temperature i_ptat $&current"
-      let current = xcore:ref#branch[index]
-      echo "trim $&temperature i_ref $&current"
-      let current = xmirrors:dacref#branch[index]
-      echo "trim $&temperature i_dacref $&current"
-    end
-    let index = index + 1
-  end
-
-  let place = 0
-  while place < 2
-    let index = (const.search_temperatures[place] + 20)/5
-    if $code = 0
-      let const.search_ia[place] = xcomparator:a#branch[index]
-      let const.search_ib0[place] = xcomparator:b#branch[index]
-      let const.search_vdac0[place] = v(inb)[index]
-    end
-    if $code = 255
-      let const.search_ib255[place] = xcomparator:b#branch[index]
-      let const.search_vdac255[place] = v(inb)[index]
-    end
-    let place = place + 1
-  end
-  destroy all
+let start = 0.5
+setplot dc2
+let place = 0
+while place < 2
+  let grid = (const.search_temperatures[place] + 20)/5
+  let const.search_ib255[place] = xcomparator:b#branch[grid]
+  let const.search_vdac255[place] = v(inb)[grid]
+  let place = place + 1
+end
+setplot dc1
+let place = 0
+while place < 2
+  let grid = (const.search_temperatures[place] + 20)/2.5
+  let const.search_ia[place] = xcomparator:a#branch[grid]
+  let const.search_ib0[place] = xcomparator:b#branch[grid]
+  let const.search_vdac0[place] = v(inb)[grid]
+  let place = place + 1
 end
 
 * THRESHOLD SEARCH
 * At each search temperature the DAC holds the code just below the ideal code, and the search current into
-* the comparator's B input sets I_B - I_A for each comparison of one transient. The run stops before each fall of
-* phi, reads the decision and moves the search current for the next comparison. The search steps out from
-* its start with doubling steps until the decision changes, then bisects to 1/8 LSB. The threshold is the
-* mean of the two closest opposite decisions, with I_A and I_B read at the comparator's ports in reset,
-* 2 ns before phi rises. The hot search starts from the cold threshold.
+* the comparator's B input sets I_B - I_A for each comparison of one transient. The run stops before each fall
+* of phi, reads the decision and moves the search current for the next comparison. The search works in the
+* measured I_B - I_A, read at the comparator's ports in reset 2 ns before phi rises: each comparison also
+* shows how far the measured difference lay from the aimed one (the DC estimate of the B input's voltage is
+* off by up to a quarter LSB), and the next aim takes that out. It steps out from its start by 1/4 LSB,
+* doubling, until the decision changes, then bisects to 1/8 LSB; the threshold is the mean of the two closest
+* opposite decisions. The cold search starts at the designed +0.5 LSB and the hot one at the cold threshold.
+* The search runs at reltol=1e-3 and the default trtol: against reltol=1e-4 and trtol=1 (the sweeps' and the
+* convert deck's settings) the thresholds at tt moved by less than 0.001 LSB and each comparison took 4.5
+* instead of 11 s.
 alterparam search_ohm = $&search_r
-let start = 0.5
+setplot const
 let place = 0
 while place < 2
-  let temperature = search_temperatures[place]
-  let lsb = (search_ib255[place] - search_ib0[place])/255
-  let ideal = (search_ia[place] - search_ib0[place])/lsb
+  setplot const
+  let temperature = const.search_temperatures[place]
+
+  let lsb = (const.search_ib255[place] - const.search_ib0[place])/255
+  let ideal = (const.search_ia[place] - const.search_ib0[place])/lsb
   let code = floor(ideal)
   if code < 0
     let code = 0
@@ -157,23 +192,21 @@ while place < 2
   if code > 255
     let code = 255
   end
-  let rest = code
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    alterparam b$bit = $&level
-  end
-  let vdac = search_vdac0[place] + (search_vdac255[place] - search_vdac0[place])*code/255
+  let vdac = const.search_vdac0[place] + (const.search_vdac255[place] - const.search_vdac0[place])*code/255
   reset
   option temp=$&temperature
+  option reltol=1e-3
+  alter vmode dc = 1
+  alter vcode dc = $&code
 
-  let trial = start
-  let stride = 1
+  let target = const.start
+  let aim = target
+  let stride = 0.25
   let found_low = 0
   let found_high = 0
   let low = 0
   let high = 0
-  let level = vdac + (trial + ideal - code)*lsb*search_r
+  let level = vdac + (aim + ideal - code)*lsb*search_r
   alter vsearch dc = $&level
   let rise = 20n
   let stop_at = rise + 97n
@@ -189,26 +222,29 @@ while place < 2
     let decided = v(comparison)[length(time) - 1]
     let difference = (ib - ia)/lsb
     if decided > logic_v/2
-      let low = trial
-      let difference_low = difference
+      if found_low = 0 | difference > low
+        let low = difference
+      end
       let found_low = 1
     else
-      let high = trial
-      let difference_high = difference
+      if found_high = 0 | difference < high
+        let high = difference
+      end
       let found_high = 1
     end
     let comparisons = comparisons + 1
+    let miss = difference - aim
 
     if found_low * found_high > 0
-      let trial = (low + high)/2
+      let target = (low + high)/2
       if high - low < 0.126
         let searching = 0
       end
     else
       if found_low > 0
-        let trial = low + stride
+        let target = low + stride
       else
-        let trial = high - stride
+        let target = high - stride
       end
       let stride = 2*stride
     end
@@ -217,7 +253,8 @@ while place < 2
     end
 
     if searching > 0
-      let level = vdac + (trial + ideal - code)*lsb*search_r
+      let aim = target - miss
+      let level = vdac + (aim + ideal - code)*lsb*search_r
       alter vsearch dc = $&level
       let rise = rise + 200n
       let stop_at = rise + 97n
@@ -228,10 +265,10 @@ while place < 2
   end
   delete all
   if found_low * found_high > 0
-    let threshold = (difference_low + difference_high)/2
+    let threshold = (low + high)/2
     echo "trimthreshold $&temperature threshold_lsb $&threshold"
     echo "trimthreshold $&temperature comparisons $&comparisons"
-    let const.start[0] = threshold
+    let const.start = threshold
   else
     echo "threshold search at $&temperature C found no change of decision"
   end

@@ -190,6 +190,14 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 THRESHOLDS = {-20.0: 0.5, 80.0: 0.5}
 
 
+# Where the trim deck reads bits 0 to 6 alone and code 127: halfway between grid points, twice
+BIT_READINGS = [(bit, -17.5 + 5 * bit) for bit in range(8)] + [(bit, 42.5 + 5 * bit) for bit in range(8)]
+
+
+def reading_name(bit):
+    return "i_b_127" if bit == 7 else f"i_b_bit{bit}"
+
+
 def trim_lines(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
     """Codes rise slope codes per C from offset_code at 0 C; the MSB weight may be off."""
     lines = []
@@ -199,20 +207,20 @@ def trim_lines(msb_weight=128.0, slope=2.0, offset_code=68.0, curvature=0.0):
         i_a = i_b_zero + ideal * LSB
         lines.append(f"trim {temperature} i_a {i_a!r}")
         lines.append(f"trim {temperature} i_b_0 {i_b_zero!r}")
-        for bit in range(8):
-            weight = msb_weight if bit == 7 else float(1 << bit)
-            lines.append(f"trim {temperature} i_b_bit{bit} {i_b_zero + weight * LSB!r}")
         total = msb_weight + 127.0
         lines.append(f"trim {temperature} i_b_255 {i_b_zero + total * LSB!r}")
         # core 1.0 uA reference, dacref a quarter of it
         lines.append(f"trim {temperature} i_ptat {-i_a!r}")
         lines.append(f"trim {temperature} i_ref {-1.0e-6!r}")
         lines.append(f"trim {temperature} i_dacref {0.25e-6!r}")
+    for bit, temperature in BIT_READINGS:
+        weight = 127.0 if bit == 7 else float(1 << bit)
+        lines.append(f"trim {temperature} {reading_name(bit)} {i_b_zero + weight * LSB!r}")
     return lines
 
 
 def trim_table(**shape):
-    return measure.read_raw(trim_lines(**shape), "trim")
+    return measure.grid_table(measure.read_raw(trim_lines(**shape), "trim"))
 
 
 def test_sar_code_rounds_with_ideal_weights():
@@ -318,6 +326,77 @@ def test_trim_without_a_port_current_fails():
     lines = [line for line in trim_lines() if not line.startswith("trim 80 i_ptat")]
     with pytest.raises(measure.MeasureError):
         measure.trim_figures(measure.read_raw(lines, "trim"), THRESHOLDS)
+
+
+# BIT WEIGHTS ON THE GRID
+
+def growing_lines(bit_share_drift=0.0):
+    """A DAC whose span grows 0.1 % per C from 256 LSB at 0 C; bit 5's share drifts by bit_share_drift per C."""
+    lines = []
+    for temperature in range(-20, 85, 5):
+        span = 255 * LSB * (1 + 0.001 * temperature)
+        lines += [f"trim {temperature} i_b_0 {1.6e-6!r}", f"trim {temperature} i_b_255 {1.6e-6 + span!r}"]
+    for bit, temperature in BIT_READINGS:
+        share = (127 if bit == 7 else 1 << bit) / 255 + (bit_share_drift * temperature if bit == 5 else 0.0)
+        span = 255 * LSB * (1 + 0.001 * temperature)
+        lines.append(f"trim {temperature} {reading_name(bit)} {1.6e-6 + share * span!r}")
+    return lines
+
+
+def test_grid_table_scales_each_bit_with_the_span():
+    grid = measure.grid_table(measure.read_raw(growing_lines(), "trim"))
+    assert sorted(float(key) for key in grid) == [float(t) for t in range(-20, 85, 5)]
+    for temperature in (-20, 35, 80):
+        span = 255 * LSB * (1 + 0.001 * temperature)
+        weight = grid[str(temperature)]["i_b_bit7"] - 1.6e-6
+        assert weight == pytest.approx(128 / 255 * span, rel=1e-9)
+
+
+def test_grid_table_follows_a_drifting_share_beyond_its_readings():
+    # bit 5 read at 7.5 and 67.5 C; its share at 80 C lies on the line through them
+    grid = measure.grid_table(measure.read_raw(growing_lines(bit_share_drift=1e-5), "trim"))
+    span = 255 * LSB * 1.08
+    assert grid["80"]["i_b_bit5"] - 1.6e-6 == pytest.approx((32 / 255 + 80e-5) * span, rel=1e-9)
+
+
+def test_grid_table_gives_bit_7_what_code_127_leaves():
+    lines = [line for line in growing_lines() if " i_b_127 " not in line]
+    lines += [f"trim {t} i_b_127 {1.6e-6 + 126.5 / 255 * 255 * LSB * (1 + 0.001 * t)!r}" for t in (17.5, 77.5)]
+    grid = measure.grid_table(measure.read_raw(lines, "trim"))
+    span = 255 * LSB * 0.98
+    assert grid["-20"]["i_b_bit7"] - 1.6e-6 == pytest.approx(128.5 / 255 * span, rel=1e-9)
+
+
+def test_grid_table_does_not_depend_on_the_order_of_the_lines():
+    lines = growing_lines(bit_share_drift=1e-5)
+    forward = measure.grid_table(measure.read_raw(lines, "trim"))
+    backward = measure.grid_table(measure.read_raw(list(reversed(lines)), "trim"))
+    assert forward == backward
+
+
+def test_grid_table_refuses_a_bit_without_grid_points_beside_it():
+    lines = [line for line in growing_lines() if not line.startswith("trim 70 ")]
+    with pytest.raises(measure.MeasureError, match="i_b_bit5 at 67.5 C has no grid point"):
+        measure.grid_table(measure.read_raw(lines, "trim"))
+
+
+@pytest.mark.parametrize("name", ["i_b_bit3", "i_b_127"])
+def test_grid_table_refuses_a_reading_never_made(name):
+    lines = [line for line in growing_lines() if f" {name} " not in line]
+    with pytest.raises(measure.MeasureError, match=f"never reads {name}"):
+        measure.grid_table(measure.read_raw(lines, "trim"))
+
+
+def test_grid_table_refuses_bit_7_alone():
+    lines = growing_lines() + [f"trim 17.5 i_b_bit7 {1.6e-6 + 128 * LSB!r}"]
+    with pytest.raises(measure.MeasureError, match="i_b_bit7 at 17.5 C is not a reading"):
+        measure.grid_table(measure.read_raw(lines, "trim"))
+
+
+def test_grid_table_refuses_a_bit_read_on_the_grid():
+    lines = growing_lines() + [f"trim 10 i_b_bit2 {1.6e-6 + 4 * LSB!r}"]
+    with pytest.raises(measure.MeasureError, match="i_b_bit2 at 10 C is not a reading"):
+        measure.grid_table(measure.read_raw(lines, "trim"))
 
 
 def run_trim(tmp_path, lines):
