@@ -155,24 +155,38 @@ def convert(folder):
 
 
 # AGREEMENT
-# The model runs with its noise off and the designed +0.5 LSB threshold, on the transfer of a DC sweep of the
-# same corner; the transistors convert once at each temperature.
+# The model runs with its noise off on the transfer of a DC sweep of the same corner, and decides at the
+# comparator's threshold that the trim deck's search finds at the same corner: at -20 and 80 C, and linear
+# between them at 27 C, as the trim figures take it. The sweep, the search and the three conversions of the
+# transistors run side by side.
 
 def agreement(folder):
     import characterise
 
-    rows = characterise.sweep(folder)
+    runs = [("sweep", "benches/sweep.sp", {}), ("threshold", "benches/trim.sp", {})]
+    runs += [(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature})
+             for temperature in TEMPERATURES]
+    texts = run_decks(runs, folder)
+
     table = os.path.join(folder, "model_table.txt")
-    characterise.write_table(rows, table)
+    characterise.write_table(characterise.sweep_rows(measure.read_raw(texts["sweep"].splitlines(), "sweep")),
+                             table)
+    searched = [line for line in texts["threshold"].splitlines() if line.startswith("trimthreshold ")]
+    append_log(folder, searched)
+    thresholds = measure.read_thresholds(measure.read_raw(searched, "trimthreshold"))
     binary = characterise.compile_model(folder)
 
     transistor_codes = {}
     model_codes = {}
-    for temperature, found in convert_runs(folder).items():
+    for temperature in TEMPERATURES:
+        found = raw_lines(texts[f"convert_{temperature}"], "convert", temperature)
+        append_log(folder, found)
         code, _ = measure.temperature_figures(measure.read_raw(found, "convert"), temperature)
         transistor_codes[float(temperature)] = code
-        codes = characterise.model_codes(binary, table, float(temperature), 2)
-        append_log(folder, [f"agreement {temperature} model_code {c}" for c in codes])
+        threshold = measure.interpolate_threshold(thresholds, float(temperature))
+        codes = characterise.model_codes(binary, table, float(temperature), 2, threshold=threshold)
+        append_log(folder, [f"agreement {temperature} model_threshold_lsb {threshold:.6g}"]
+                   + [f"agreement {temperature} model_code {c}" for c in codes])
         if codes[0] != codes[1]:
             raise measure.MeasureError(f"the model's noiseless codes differ at {temperature} C: {codes}")
         model_codes[float(temperature)] = codes[0]

@@ -202,3 +202,48 @@ def test_forced_mode_runs_the_end_codes_beside_the_held_code(tmp_path, monkeypat
     assert report.splitlines()[1].split()[1] == "0"
     assert report.splitlines()[2].split()[2] == "122.60"
     assert whole_circuit.testmode(str(tmp_path), 0x70)["decision"] == 1
+
+
+# AGREEMENT
+# A converter whose ideal code is 70.3 + 2 codes/C, and whose comparator decides at 0.3 LSB at -20 C and at
+# 0.9 LSB at 80 C: the transistors give floor(ideal + threshold).
+
+def agreement_run(name, deck, params, folder):
+    if name == "sweep":
+        lines = []
+        for temperature in range(-30, 95, 10):
+            i_a = OFFSET + (70.3 + 2.0 * temperature) * LSB
+            lines += [f"sweep {temperature} i_a {i_a!r}", f"sweep {temperature} i_b_0 {OFFSET!r}",
+                      f"sweep {temperature} i_b_1 {OFFSET + 255 * LSB!r}"]
+        return "\n".join(lines) + "\n"
+    if name == "threshold":
+        return "trimthreshold -20 threshold_lsb 0.3\ntrimthreshold 80 threshold_lsb 0.9\n"
+    temperature = float(params["temperature"])
+    ideal = 70.3 + 2.0 * temperature
+    threshold = 0.3 + 0.6 * (temperature + 20) / 100
+    code = int(ideal + threshold)
+    i_a = OFFSET + ideal * LSB
+    values = {"i_a_low": i_a, "i_a_high": i_a, "i_b_low": OFFSET, "i_b_high": OFFSET + 255 * LSB,
+              "code": code, "valid_v": 1.2, "supply_a": -25e-6, "vdd": 3.3}
+    return "".join(f"convert run {key} {value!r}\n" for key, value in values.items())
+
+
+def test_agreement_model_decides_at_the_searched_threshold(tmp_path, monkeypatch):
+    asked = stand_in(monkeypatch, agreement_run)
+    figures = whole_circuit.agreement(str(tmp_path))
+    assert asked == [["sweep", "threshold", "convert_-20", "convert_27", "convert_80"]]
+    # at 80 C the designed 0.5 LSB would give 230 against the transistors' 231
+    assert (figures["code_cold"], figures["code_room"], figures["code_hot"]) == (30, 124, 231)
+    assert figures["code_difference_lsb"] == 0
+    log = (tmp_path / "run.log").read_text()
+    assert "agreement 27 model_threshold_lsb 0.582" in log
+    assert "trimthreshold 80 threshold_lsb 0.9" in log
+
+
+def test_agreement_without_a_threshold_search_fails(tmp_path, monkeypatch):
+    def run(name, deck, params, folder):
+        return "" if name == "threshold" else agreement_run(name, deck, params, folder)
+
+    stand_in(monkeypatch, run)
+    with pytest.raises(measure.MeasureError):
+        whole_circuit.agreement(str(tmp_path))
