@@ -43,20 +43,22 @@ rsearch search_source inb {search_ohm}
 * dump node carries no current, and from there no step to another code found its operating point by Newton
 * (each such step went back to gmin stepping, 5 to 9 s). Elsewhere, with code_mode at 1, the code comes from
 * vcode.
+* The code's node is dac_code, not code: the control section's vectors share the namespace of the
+* transient's node voltages, and a node named code turned the search's held code into a waveform.
 .func between_code(j) {j < 6.5 ? pow(2, j) : (j < 7.5 ? 127 : (j > 11.5 && j < 18.5 ? pow(2, j - 12) : (j < 19.5 ? 127 : 0)))}
 .func dac_bit(c, b) {floor((c + 0.5)/pow(2, b)) - 2*floor((c + 0.5)/pow(2, b + 1))}
 vmode code_mode 0 0
 vcode code_set 0 0
 Bindex sweep_index 0 V = floor((temper + 20)/2.5 + 0.5)
-Bcode code 0 V = v(code_mode) > 0.5 ? v(code_set) : (v(sweep_index) - 2*floor(v(sweep_index)/2) > 0.5 ? between_code((v(sweep_index) - 1)/2) : 0)
-Bd7 d7 0 V = {vdd}*dac_bit(v(code), 7)
-Bd6 d6 0 V = {vdd}*dac_bit(v(code), 6)
-Bd5 d5 0 V = {vdd}*dac_bit(v(code), 5)
-Bd4 d4 0 V = {vdd}*dac_bit(v(code), 4)
-Bd3 d3 0 V = {vdd}*dac_bit(v(code), 3)
-Bd2 d2 0 V = {vdd}*dac_bit(v(code), 2)
-Bd1 d1 0 V = {vdd}*dac_bit(v(code), 1)
-Bd0 d0 0 V = {vdd}*dac_bit(v(code), 0)
+Bcode dac_code 0 V = v(code_mode) > 0.5 ? v(code_set) : (v(sweep_index) - 2*floor(v(sweep_index)/2) > 0.5 ? between_code((v(sweep_index) - 1)/2) : 0)
+Bd7 d7 0 V = {vdd}*dac_bit(v(dac_code), 7)
+Bd6 d6 0 V = {vdd}*dac_bit(v(dac_code), 6)
+Bd5 d5 0 V = {vdd}*dac_bit(v(dac_code), 5)
+Bd4 d4 0 V = {vdd}*dac_bit(v(dac_code), 4)
+Bd3 d3 0 V = {vdd}*dac_bit(v(dac_code), 3)
+Bd2 d2 0 V = {vdd}*dac_bit(v(dac_code), 2)
+Bd1 d1 0 V = {vdd}*dac_bit(v(dac_code), 1)
+Bd0 d0 0 V = {vdd}*dac_bit(v(dac_code), 0)
 Bdb7 db7 0 V = {vdd} - v(d7)
 Bdb6 db6 0 V = {vdd} - v(d6)
 Bdb5 db5 0 V = {vdd} - v(d5)
@@ -67,7 +69,7 @@ Bdb1 db1 0 V = {vdd} - v(d1)
 Bdb0 db0 0 V = {vdd} - v(d0)
 
 * Some mismatch seeds find no operating point without a shunt; 1 TOhm on every node leaks at most 3.6 pA.
-.options method=gear rshunt=1e12 gmin=1e-11 noinit
+.options klu method=gear rshunt=1e12 gmin=1e-11 noinit
 .probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:4)
 * The comparator sinks its input currents and reads them positive; the core sources and reads negative.
 
@@ -170,12 +172,18 @@ end
 * of phi, reads the decision and moves the search current for the next comparison. The search works in the
 * measured I_B - I_A, read at the comparator's ports in reset 2 ns before phi rises: each comparison also
 * shows how far the measured difference lay from the aimed one (the DC estimate of the B input's voltage is
-* off by up to a quarter LSB), and the next aim takes that out. It steps out from its start by 1/4 LSB,
-* doubling, until the decision changes, then bisects to 1/8 LSB; the threshold is the mean of the two closest
-* opposite decisions. The cold search starts at the designed +0.5 LSB and the hot one at the cold threshold.
-* The search runs at reltol=1e-3 and the default trtol: against reltol=1e-4 and trtol=1 (the sweeps' and the
-* convert deck's settings) the thresholds at tt moved by less than 0.001 LSB and each comparison took 4.5
-* instead of 11 s.
+* off by up to a quarter LSB), and the next aim takes that out. It steps out from its start, doubling the
+* step, until the decision changes, then bisects to 1/8 LSB; the threshold is the mean of the two closest
+* opposite decisions. The cold search starts at the designed +0.5 LSB with a 1 LSB step, because the seeds'
+* thresholds spread about 2.6 LSB (1 sigma) around it; the hot one starts at the cold threshold with a 1/4
+* LSB step, because a seed's threshold moved by at most 0.92 LSB from -20 to 80 C (54 seeds of the three
+* corners). Against a 1/4 LSB step at both, the cold search of a seed 2 LSB away takes 7 comparisons
+* instead of 9.
+* The search runs at reltol=3e-4 with trtol=1, and KLU solves the matrix in every analysis, as in the convert
+* deck. With the default trtol, 18 of 20 seeds at slow stopped on "timestep too small" in the core's HBTs a few
+* ns after an edge of phi or phi2; trtol=1 carries them. At reltol=1e-3, 6 of 60 seeds still stopped there and
+* the thresholds of tt seed 5 and fast seed 4 moved by 0.25 and 0.17 LSB against reltol=1e-4; at 3e-4 they
+* moved by less than 0.001 LSB and the two runs took 172 and 208 s instead of 211 and 252 s.
 alterparam search_ohm = $&search_r
 setplot const
 let place = 0
@@ -195,13 +203,13 @@ while place < 2
   let vdac = const.search_vdac0[place] + (const.search_vdac255[place] - const.search_vdac0[place])*code/255
   reset
   option temp=$&temperature
-  option reltol=1e-3
+  option reltol=3e-4 trtol=1
   alter vmode dc = 1
   alter vcode dc = $&code
 
   let target = const.start
   let aim = target
-  let stride = 0.25
+  let stride = 1 - 0.75*place
   let found_low = 0
   let found_high = 0
   let low = 0
