@@ -175,10 +175,10 @@ end
 * off by up to a quarter LSB), and the next aim takes that out. It steps out from its start, doubling the
 * step, until the decision changes, then bisects to 1/8 LSB; the threshold is the mean of the two closest
 * opposite decisions. The cold search starts at the designed +0.5 LSB with a 1 LSB step, because the seeds'
-* thresholds spread about 2.6 LSB (1 sigma) around it; the hot one starts at the cold threshold with a 1/4
-* LSB step, because a seed's threshold moved by at most 0.92 LSB from -20 to 80 C (54 seeds of the three
-* corners). Against a 1/4 LSB step at both, the cold search of a seed 2 LSB away takes 7 comparisons
-* instead of 9.
+* thresholds spread 2.4 LSB (1 sigma) around 0; the hot one starts at the cold threshold with a 1/4 LSB step,
+* because a seed's threshold moves by at most 1.09 LSB from -20 to 80 C (60 seeds of the three corners,
+* run at commit e017777). Against a 1/4 LSB step at both, the cold search of a seed 2 LSB away takes 7
+* comparisons instead of 9.
 * The search runs at reltol=3e-4 with trtol=1, and KLU solves the matrix in every analysis, as in the convert
 * deck. With the default trtol, 18 of 20 seeds at slow stopped on "timestep too small" in the core's HBTs a few
 * ns after an edge of phi or phi2; trtol=1 carries them. At reltol=1e-3, 6 of 60 seeds still stopped there and

@@ -243,6 +243,33 @@ showed it.
      - Four LSB units join the DAC's offset branch, which moves every code down by four.
      - trim bench, own rows spread_cold_end and spread_hot_end, 20 seeds, every corner
 
+Findings of the margin review
+-----------------------------
+
+A review of the netlists of the direct signal path found the cases D6 to D12. D6 to D10 and D12 are not
+built yet; the entries below are those that are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D11
+     - CI took 51 min on 8 cores against the 30 min aimed at: 60 trim runs of about 250 s at one thread were
+       about 250 of its 346 CPU-minutes. Each of the deck's ten DC sweeps solved its operating point from zero
+       after a reset (5 to 9 s each), and each comparison of the threshold search took about 11 s.
+     - medium
+     - The trim deck reads every code it needs in two DC sweeps (the code follows the temperature through
+       B-sources in the first), and the search runs at reltol=3e-4, starts the cold search with a 1 LSB step
+       and aims in the measured I_B - I_A. The 60 runs of ``signoff sim signoff/tustempsar.toml trim --corner
+       slow,fast,tt --samples 20 -j 8`` at commit e017777 took 100 to 174 s each (mean 139 s, eight at a time), and every seed
+       found its thresholds (design-failure note on the trim bench's time).
+     - CI time in the README, measured on a clean clone; signoff/pending while above 30 min
+
 Untrimmed spread by source
 --------------------------
 

@@ -57,12 +57,18 @@ A blank cell is a corner that is met and neither the worst nor the best. The spr
 spare: 0.4 code at the cold end at slow and 0.7 code at the hot end at fast. The extracted core's current ratio
 is now the largest term of the untrimmed spread (6.6 codes, 1 sigma, against a budget of 5), ahead of the
 comparator (2.5 to 2.7) and dacref (2.2 to 2.6), as the design review's spread by source shows. signoff/pending
-is empty.
+was empty at that commit; it now lists the CI time while it is above 30 min.
 
-The trim bench is still the bulk of a CI run: 60 runs of about 4 min at one thread, in which each DC sweep solves
-its operating point from zero by gmin stepping and each comparison of the threshold search is a 200 ns transient.
-The whole CI run took 47 min for the tustempsar specification rows and 5 min for its faults. One temperature of
-the convert bench takes about 96 s of transient analysis.
+Since that run the trim deck reads the DAC's weights in two DC sweeps instead of ten, and its threshold search
+takes fewer and cheaper comparisons (doc/failures/trim-bench-time.md). In `signoff sim signoff/tustempsar.toml
+trim --corner slow,fast,tt --samples 20 -j 8` at commit e017777 its 60 runs took 100 to 174 s each (mean 139 s,
+eight at a time on 8 cores) against about 250 s, every seed found its thresholds, the spread rows read as above
+(0.44 at slow, 254.3 at fast) and the worst trimmed error was 0.79 C (slow, seed 14). The agreement bench's model
+now decides at the comparator threshold that the trim deck's search finds at the same corner. In `signoff sim
+signoff/tustempsar.toml agreement --corner slow,fast,tt --samples 0` on the benches of commit e017777 the model
+and the transistors gave the same codes at slow and one code apart at 80 C at tt and fast, where the full scale
+that the convert deck reads in its transient is 0.14 to 0.16 % below the DC sweep's that the model takes (0.3
+LSB at code 228); the row's limit is 1 LSB.
 
 ## Use
 
@@ -115,9 +121,11 @@ kit's cell models run in Icarus (build/sar_logic.vvp, built by make), while ever
 shifters among them, stays transistors. The bridges switch at half the corner's dvdd, each input carries the
 gate capacitance of the netlist's pins, and each output is a ramp of the kit's unloaded edge behind 2.5 kOhm,
 so the load shapes the edge. Icarus cannot restart in one ngspice process, so benches/whole_circuit.py runs
-each transient in a process of its own. The convert bench and the transistor part of the agreement bench run
-their three temperatures side by side, one ngspice process each, so they take three threads for about the time
-of one temperature.
+each transient in a process of its own. The convert bench runs its three temperatures side by side, one ngspice
+process each, so it takes three threads for about the time of one temperature. The agreement bench runs five
+processes side by side: the DC sweep that gives the model its currents, the trim deck whose threshold search
+gives the model the comparator's threshold at the same corner (at -20 and 80 C, linear between them), and the
+three temperatures of the transistors.
 
 A conversion is ten clock cycles. The rising edge loads the trial code and the comparator resets while the DAC
 settles, phi rises on the falling edge and the latch decides. Cycle 0 settles 0x80, cycles 1 to 8 decide bits
