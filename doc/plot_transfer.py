@@ -14,11 +14,7 @@ import measure  # noqa: E402
 def main(log_path, png_path):
     with open(log_path) as log:
         lines = log.readlines()
-    table = measure.read_raw(lines, "trim")
-    trim = measure.read_raw(lines, "trimpoints")
-    first = measure.need(trim, "grid", "first")
-    second = measure.need(trim, "grid", "second")
-    thresholds = measure.read_thresholds(measure.read_raw(lines, "trimthreshold"))
+    table, thresholds, first, second = measure.trim_run(lines, log_path)
     points = measure.trim_points(table, thresholds)
     errors = measure.trim_errors({t: (code, ideal) for t, (code, ideal, _) in points.items()}, first, second)
     temperatures = sorted(points)

@@ -18,11 +18,7 @@ CORNERS = ("tt", "slow", "fast")
 def seed_errors(log_path):
     with open(log_path) as log:
         lines = log.readlines()
-    table = measure.read_raw(lines, "trim")
-    grid = measure.read_raw(lines, "trimpoints")
-    thresholds = measure.read_thresholds(measure.read_raw(lines, "trimthreshold"))
-    first = measure.need(grid, "grid", "first")
-    second = measure.need(grid, "grid", "second")
+    table, thresholds, first, second = measure.trim_run(lines, log_path)
     points = measure.trim_points(table, thresholds)
     return measure.trim_errors({t: (code, ideal) for t, (code, ideal, _) in points.items()}, first, second)
 

@@ -56,7 +56,7 @@ one code is about 0.5 K and code 0 falls near -32 C.
 ![transfer at tt](transfer_tt.png)
 
 The plot is drawn by doc/plot_transfer.py from one nominal run of the trim bench at tt
-(`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0` at commit 2355fa6, extracted core). It shows
+(`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0` at commit 6a01014, extracted core). It shows
 the code of a SAR walk over the DAC's measured bit weights, with the comparator's threshold found by a transient
 search in the same run, against the ideal code, and the error left after the 0/60 C trim.
 
@@ -86,9 +86,9 @@ untrimmed code must stay inside 0 to 255 at both ends, because a clipped code ca
 ![trimmed error of 20 seeds](trim_seeds.png)
 
 The plot is drawn by doc/plot_trim.py from one run of the trim bench, `signoff sim signoff/tustempsar.toml trim
---corner tt,slow,fast --samples 20` at commit cfa8d40 (20 mismatch seeds at each corner, extracted core,
-comparator threshold searched in each run). Every seed stays within 1.07 C after the 0/60 C trim, the worst at
-fast, seed 5. No seed clips: the mean less 3 sigma of the untrimmed -20 C code is 0.4 codes at slow (the worst
+--corner slow,fast,tt --samples 20 -j 8` at commit e017777 (20 mismatch seeds at each corner, extracted core,
+comparator threshold searched in each run). Every seed stays within 0.79 C after the 0/60 C trim, the worst at
+slow, seed 14. No seed clips: the mean less 3 sigma of the untrimmed -20 C code is 0.44 codes at slow (the worst
 corner) and the mean plus 3 sigma of the 80 C code is 254.3 at fast. The core's ratio is the largest term of
 that spread (doc/design_review.rst, untrimmed spread by source).
 

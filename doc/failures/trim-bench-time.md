@@ -39,6 +39,11 @@ LSB. The search runs at reltol=3e-4 with trtol=1, and the deck solves with KLU.
 seeds found both thresholds, in 12.2 comparisons a run on average; a run took 100 to 174 s, mean 139 s, eight
 at a time on 8 cores (about 250 s before). The rows of that run: worst trimmed error 0.79 C (slow, seed 14),
 mean less 3 sigma of the -20 C code 0.44 at slow, mean plus 3 sigma of the 80 C code 254.3 at fast.
+The worst trimmed error of the old deck's CI run, 1.07 C at fast seed 5, reads 0.57 C here. The old deck,
+run on that seed, gives 1.07 C again: the bit weights of the two decks differ by at most 0.006 LSB at -20, 0,
+25, 60 and 80 C, but that seed's -20 C code sits 0.009 LSB from an edge in the old deck's figures and 0.007
+LSB on the other side in the new one's, so the walk gives 45 against 44, and one code at -20 C is 0.5 C of
+trimmed error. The old deck took 469 s on that seed, on the same shared machine.
 
 ## Two failures on the way
 - The first cut of the search ran at the default trtol. A nominal run at tt passed, but 18 of 20 seeds at
