@@ -39,10 +39,35 @@ def project_lines(path):
     return lines
 
 
+COSIM_BINARY = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.I)
+
+
+def link_cosim_binaries(lines, folder):
+    """The lines with each d_cosim binary named by a link in the run's folder, where ngspice runs.
+
+    ngspice lowercases a .model line, quoted strings too, so Icarus could not open a binary whose path has
+    capitals (a checkout under /tmp/ci-clean.PdXHDx gave "Unable to open input file" and a hung run). The
+    link's name is the binary's own, which must be lowercase.
+    """
+    def linked(match):
+        target = match[2]
+        name = os.path.basename(target)
+        if name != name.lower():
+            raise measure.MeasureError(f"d_cosim binary {name} has capitals, which ngspice would lowercase")
+        link = os.path.join(folder, name)
+        if os.path.islink(link) and os.readlink(link) == target:
+            return match[1] + name + match[3]
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+        return match[1] + name + match[3]
+    return [COSIM_BINARY.sub(linked, line) if "d_cosim" in line.lower() else line for line in lines]
+
+
 def write_deck(deck, params, path):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = project_lines(os.path.join(ROOT, deck))
+    lines = link_cosim_binaries(project_lines(os.path.join(ROOT, deck)), os.path.dirname(os.path.abspath(path)))
     text = [lines[0], f".include {header}", f".include {netlist}"]
     text += [f".param {name}={value}" for name, value in params.items()]
     text += lines[1:]

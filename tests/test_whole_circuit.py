@@ -24,6 +24,24 @@ def test_includes_are_read_in_with_root_set(tmp_path, monkeypatch):
     assert lines == ["* title", "xa a b inner", f'.model m d_cosim sim_args=["{tmp_path}/build/x.vvp"]', ".end"]
 
 
+def test_a_cosim_binary_is_named_by_a_link_in_the_run_folder(tmp_path):
+    # ngspice lowercases the .model line, so the path of a checkout with capitals would not open
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    binary = tmp_path / "Build" / "x.vvp"
+    lines = [f'.model m d_cosim simulation="ivlng" sim_args=["{binary}"] delay=150p', "r1 a b 1k"]
+    linked = whole_circuit.link_cosim_binaries(lines, str(folder))
+    assert linked == ['.model m d_cosim simulation="ivlng" sim_args=["x.vvp"] delay=150p', "r1 a b 1k"]
+    assert os.readlink(folder / "x.vvp") == str(binary)
+    # a second deck in the same folder keeps the link
+    assert whole_circuit.link_cosim_binaries(lines, str(folder)) == linked
+
+
+def test_a_cosim_binary_with_capitals_in_its_name_stops_the_bench(tmp_path):
+    with pytest.raises(measure.MeasureError, match="capitals"):
+        whole_circuit.link_cosim_binaries(['.model m d_cosim sim_args=["/x/Logic.vvp"]'], str(tmp_path))
+
+
 def fake_ngspice(tmp_path, monkeypatch, text, script="", status=0):
     folder = tmp_path / "bin"
     folder.mkdir()
