@@ -267,7 +267,8 @@ built yet; the entries below are those that are.
        B-sources in the first), and the search runs at reltol=3e-4, starts the cold search with a 1 LSB step
        and aims in the measured I_B - I_A. The 60 runs of ``signoff sim signoff/tustempsar.toml trim --corner
        slow,fast,tt --samples 20 -j 8`` at commit e017777 took 100 to 174 s each (mean 139 s, eight at a time), and every seed
-       found its thresholds (design-failure note on the trim bench's time).
+       found its thresholds (design-failure note on the trim bench's time). A clean-clone CI run at commit
+       5bece57 took 32 min, still above the 30 min aimed at.
      - CI time in the README, measured on a clean clone; signoff/pending while above 30 min
 
 Untrimmed spread by source

@@ -57,7 +57,7 @@ A blank cell is a corner that is met and neither the worst nor the best. The spr
 spare: 0.4 code at the cold end at slow and 0.7 code at the hot end at fast. The extracted core's current ratio
 is now the largest term of the untrimmed spread (6.6 codes, 1 sigma, against a budget of 5), ahead of the
 comparator (2.5 to 2.7) and dacref (2.2 to 2.6), as the design review's spread by source shows. signoff/pending
-was empty at that commit; it now lists the CI time while it is above 30 min.
+was empty at that commit; it now lists the CI time while it is above 30 min (below).
 
 Since that run the trim deck reads the DAC's weights in two DC sweeps instead of ten, and its threshold search
 takes fewer and cheaper comparisons (doc/failures/trim-bench-time.md). In `signoff sim signoff/tustempsar.toml
@@ -69,6 +69,11 @@ signoff/tustempsar.toml agreement --corner slow,fast,tt --samples 0` on the benc
 and the transistors gave the same codes at slow and one code apart at 80 C at tt and fast, where the full scale
 that the convert deck reads in its transient is 0.14 to 0.16 % below the DC sweep's that the model takes (0.3
 LSB at code 228); the row's limit is 1 LSB.
+
+A clean-clone run of .ci/run at commit 5bece57 (ci-clean, an empty HOME, 8 cores) ended green in 32 min,
+rounded up to the minute: signoff/core.toml and signoff/tustempsar.toml both SIGNOFF PASS, with 1569 s for the
+specification rows of tustempsar and 262 s for its planted faults. That is still above the 30 min aimed at,
+and signoff/pending lists it.
 
 ## Use
 
