@@ -55,11 +55,10 @@ def link_cosim_binaries(lines, folder):
         if name != name.lower():
             raise measure.MeasureError(f"d_cosim binary {name} has capitals, which ngspice would lowercase")
         link = os.path.join(folder, name)
-        if os.path.islink(link) and os.readlink(link) == target:
-            return match[1] + name + match[3]
-        if os.path.lexists(link):
-            os.remove(link)
-        os.symlink(target, link)
+        if not (os.path.islink(link) and os.readlink(link) == target):
+            if os.path.lexists(link):
+                os.remove(link)
+            os.symlink(target, link)
         return match[1] + name + match[3]
     return [COSIM_BINARY.sub(linked, line) if "d_cosim" in line.lower() else line for line in lines]
 

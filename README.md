@@ -23,10 +23,11 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-The figures come from one `.ci/run` on a fresh clone of commit 2355fa6 on 2026-12-23 with an empty HOME
-(52.6 min of wall time on 8 cores, against the 30 min aimed at). signoff/core.toml and signoff/tustempsar.toml
-both ended in SIGNOFF PASS, with every row met and all three planted faults of tustempsar.toml and the layout
-fault of core.toml caught. The core is the extracted netlist of its layout in every bench that holds it, the
+The table's figures come from one `.ci/run` on a fresh clone of commit 2355fa6 on 2026-12-23 with an empty HOME.
+CI now takes 32 min on 8 cores against the 30 min aimed at (a clean-clone run at commit 5bece57, below; the
+2355fa6 run took 52.6 min, before the trim bench was cut). In the 2355fa6 run signoff/core.toml and
+signoff/tustempsar.toml both ended in SIGNOFF PASS, with every row met and all three planted faults of
+tustempsar.toml and the layout fault of core.toml caught. The core is the extracted netlist of its layout in every bench that holds it, the
 other analog blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the
 resolution rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C).
