@@ -9,7 +9,7 @@ CODE     ?= 0x80
 N        ?= 32
 CORNERS  := tt slow fast
 CROSSINGS := slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs
-CROSSING_BENCHES := loop supply startup settling trim
+CROSSING_BENCHES := loop supply startup settling trim headroom
 export TMPDIR ?= /tmp
 
 LOGIC_NETLIST := build/sar_logic.spice
