@@ -72,6 +72,8 @@ def dac_groups():
         group("dac", "pmos", "dacref", {"split_casc", "split_src"}, "split cascode"),
         group("dac", "nmos", "split_gate", {"split_mid", "vss"}, "split output unit"),
         group("dac", "nmos", "split_casc", {"casc_lsb", "split_mid"}, "split output cascode"),
+        group("dac", "pmos", "gate_msb", {"keep_src", "avdd"}, "dump keep-alive source"),
+        group("dac", "pmos", "dacref", {"dump", "keep_src"}, "dump keep-alive cascode"),
         group("dac", "pmos", "cascode_gate", {"dump_low", "dump"}, "dump cascode")]
 
 

@@ -1,9 +1,9 @@
 .subckt current_comparator avdd vss dvdd a b phi cascode_gate decision
 
 * BIAS DIODE
-* The bias current enters at cascode_gate and drops 0.3 V across Rlift before the diode, which puts the
-* input cascodes' gates that far above the bias gate.
-XRlift cascode_gate bias vss rppd w=0.5u l=40u b=27 ; about 600 kOhm
+* The bias current enters at cascode_gate and drops about 0.45 V across Rlift before the diode, which puts
+* the input cascodes' gates that far above the bias gate.
+XRlift cascode_gate bias vss rppd w=0.5u l=40u b=42 ; about 890 kOhm, so the input cascodes keep 0.1 V at code 0xFF and 80 C
 XCcascode cascode_gate vss cap_cmim w=25u l=25u ; 1 pF, so neither phi's kick on the bias node nor a DAC step through the cascodes moves the gates
 * Sixteen 0.5u/4u fingers, so that a series stack of sixteen such units sinks bias/256.
 Xbias_dio bias bias vss vss sg13_hv_nmos w=8u l=4u ng=16 as=1.36p ad=1.36p ps=8.34u pd=8.34u ; unit of the half-LSB ratio

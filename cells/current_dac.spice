@@ -5,10 +5,12 @@ XMref_src1 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p
 XMref_src2 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMref_src3 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMref_src4 gate_msb gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMref_cas1 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; in its own well, so the cascode gates sit a body effect higher and the output reaches the comparator's input voltage
-XMref_cas2 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas3 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref_cas4 dacref dacref gate_msb gate_msb sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Wide and short, so dacref sits about 70 mV higher and the cells' cascodes take that much of the
+* sources' headroom, which the sources can spare at every corner.
+XMref_cas1 dacref dacref gate_msb gate_msb sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; in its own well, so the cascode gates sit a body effect higher and the output reaches the comparator's input voltage
+XMref_cas2 dacref dacref gate_msb gate_msb sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMref_cas3 dacref dacref gate_msb gate_msb sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMref_cas4 dacref dacref gate_msb gate_msb sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * MSB CELLS, 16 LSB EACH
 XMbit7_src1 bit7_src gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -199,6 +201,10 @@ XMoff_lsb_cas4 out casc_lsb off_lsb_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=
 * node does not jump when it is switched and kick the shared gates, whose recovery takes microseconds.
 XMdump_cascode dump_low cascode_gate dump dump sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMdump dump_low dump_low vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the unselected currents
+* At code 0xFF no cell is steered to the dump, so one MSB unit always feeds it. Without it the dump node
+* floats and the dump cascode leaves saturation.
+XMkeep_src keep_src gate_msb avdd avdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one MSB unit
+XMkeep_cas dump dacref keep_src avdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as the cells' cascodes
 
 * WIRING
 Cdacref_est dacref vss 5f ; wire estimate

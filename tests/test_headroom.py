@@ -94,7 +94,7 @@ def test_the_whole_set_is_in_the_project_cells():
         with open(os.path.join(ROOT, "cells", cell + ".spice")) as handle:
             schematics[cell] = handle.read()
     devices = headroom.find_devices("".join(schematics.values()), schematics)
-    for path in ("xcore.xpcptat", "xmirrors.xmdacref_casc", "xdac.xmdump_cascode",
+    for path in ("xcore.xpcptat", "xmirrors.xmdacref_casc", "xdac.xmdump_cascode", "xdac.xmkeep_cas",
                  "xcomparator.xcas_a", "xcomparator.xcas_b"):
         assert path in devices
     assert not any(path.startswith("xdac.xmbit") and path.endswith(("_out", "_dump")) for path in devices)
