@@ -12,8 +12,9 @@ configuration and adds four corners.
 | ss_passives_bcs | ss | 3.0 | 1.08 | -20 | bcs |
 | ff_passives_wcs | ff | 3.6 | 1.32 | 80 | wcs |
 
-The core benches cover bipolar_core, settling covers the mirrors, the DAC and the level shifters, and trim
-covers the signal path with the comparator's threshold search. The whole-circuit benches are left out, because
+The core benches cover bipolar_core, settling covers the mirrors, the DAC and the level shifters, trim
+covers the signal path with the comparator's threshold search, and headroom covers the saturation margins of the
+signal path with the comparator in reset. The whole-circuit benches are left out, because
 the blocks they hold are each in one of these.
 
 ## Results
@@ -42,3 +43,14 @@ commit cfa8d40):
 | I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.066 | 0.077 | 0.051 | 0.085 |
 
 The other rows of the table above were not run again after that change.
+
+The headroom bench joined the crossings later. On the circuit of commit f8bb020, with the comparator's lift, the
+dump's keep-alive unit and the wider DAC reference cascodes, `signoff sim crossings/crossings.toml headroom settling --corner
+slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs --samples 0 -j 2` (extracted core, schematic for the
+other blocks) gave:
+
+| corner | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| least Vds - Vdsat, codes 0x00 and 0xFF, -20 and 80 C (at least 0.1 V) | 0.170 | 0.143 | 0.161 | 0.130 |
+| device that sets it | core ref output unit | comparator input cascode a | DAC bit 4 cascode | comparator input cascode a |
+| I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.043 | 0.057 | 0.059 | 0.078 |
