@@ -246,7 +246,7 @@ showed it.
 Findings of the margin review
 -----------------------------
 
-A review of the netlists of the direct signal path found the cases D6 to D12. D6 to D10 and D12 are not
+A review of the netlists of the direct signal path found the cases D6 to D12. D6, D8 to D10 and D12 are not
 built yet; the entries below are those that are.
 
 .. list-table::
@@ -258,6 +258,17 @@ built yet; the entries below are those that are.
      - severity
      - fix, or the reason for none
      - covered by
+   * - D7
+     - The settling bench held phi low, so its 64 LSB steps never met the cascodes' hand-over from the dump
+       diodes, the kicks of phi and phi2 on the cascode gates, or the reset's own kick on I_B.
+     - medium
+     - The bench clocks phi at 5 MHz through its level shifter, steps the code through the shifters on the
+       rising edge, and reads I_B where phi rises in the first cycle after each step against the same instant
+       in the fifth cycle of that code. The 0x7F to 0x80 step is added, and no residue is printed unless the
+       p-latch decided in every cycle. The worst step, 0x80 to 0xC0, leaves 0.079, 0.069 and 0.154 LSB at
+       slow, tt and fast (deck of commit 8842d5f), where the unclocked bench read 0.076 LSB at fast. No
+       circuit change was needed.
+     - settling bench, own row settling_residue, every corner; the crossings table
    * - D11
      - CI took 51 min on 8 cores against the 30 min aimed at: 60 trim runs of about 250 s at one thread were
        about 250 of its 346 CPU-minutes. Each of the deck's ten DC sweeps solved its operating point from zero

@@ -45,7 +45,7 @@ resolution rows come from the model with noise estimated from `.noise`. The corn
 | supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 |
 | core start-up after 1 us and 100 us ramps (us) | at most 20 | | 17.3 | |
 | core loop phase margin (deg) | at least 45 | | | 49.7 |
-| settling residue 95 ns after a 64 LSB step (LSB) | at most 0.2 (own row) | | | 0.076 (worst) |
+| settling residue where phi rises after a SAR step, clocked (LSB) | at most 0.2 (own row) | 0.069 | 0.079 | 0.154 (worst) |
 | resolution at 32 conversions, model (K rms) | at most 0.2 (stretch 0.15) | 0.128 (worst) | 0.123 | |
 | resolution gain, one over 32 conversions, model | at least 4 | 5.39 (least) | | |
 | white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.51 (least) | 1.87 (greatest) |
@@ -59,6 +59,11 @@ spare: 0.4 code at the cold end at slow and 0.7 code at the hot end at fast. The
 is now the largest term of the untrimmed spread (6.6 codes, 1 sigma, against a budget of 5), ahead of the
 comparator (2.5 to 2.7) and dacref (2.2 to 2.6), as the design review's spread by source shows. signoff/pending
 was empty at that commit; it now lists the CI time while it is above 30 min (below).
+
+The settling row comes from a later run, after the bench was clocked as in a conversion: `signoff sim
+signoff/tustempsar.toml settling --corner slow|tt|fast --samples 0 -j 1` on the deck of commit 8842d5f, extracted
+core and schematic for the other blocks, about 3 min a corner on one thread. The worst step is 0x80 to 0xC0 at
+every corner, and the fast figure is twice the 0.076 LSB that the unclocked bench read there.
 
 Since that run the trim deck reads the DAC's weights in two DC sweeps instead of ten, and its threshold search
 takes fewer and cheaper comparisons (doc/failures/trim-bench-time.md). In `signoff sim signoff/tustempsar.toml

@@ -42,3 +42,12 @@ commit cfa8d40):
 | I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.066 | 0.077 | 0.051 | 0.085 |
 
 The other rows of the table above were not run again after that change.
+
+The settling bench is now clocked as in a conversion: phi runs at 5 MHz, and I_B is read where phi rises
+in the first cycle after each SAR step against the same instant in the fifth cycle of that code. We ran it at
+the four crossings (`signoff sim crossings/crossings.toml settling --corner NAME --samples 0 -j 1` on the deck
+of commit 8842d5f, extracted core and schematic for the other blocks):
+
+| corner | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| I_B residue where phi rises after a SAR step (at most 0.2 LSB) | 0.072 | 0.153 | 0.061 | 0.121 |

@@ -72,6 +72,11 @@ These are whole-circuit transistor figures (the core extracted, the other analog
 gate netlist co-simulated in Icarus) of the CI run named in the README's results table. The corners are slow
 (ss, 3.0 V, -20 C), tt (3.3 V, 27 C) and fast (ff, 3.6 V, 80 C).
 
+The DAC settles within the half-cycle of reset before each decision. With phi clocked at 5 MHz, I_B where phi
+rises in the first cycle after a 64 LSB step or the 0x7F to 0x80 step lies within 0.079, 0.069 and 0.154 LSB of
+its settled value at slow, tt and fast, against 0.2 LSB allowed (one LSB is 3.03, 3.32 and 3.67 nA). These come
+from the settling bench on the deck of commit 8842d5f, extracted core and schematic for the other blocks.
+
 ## Trim
 
 The converter is trimmed in production at two temperatures, 0 and 60 C by default. With the mean codes c1 at T1
