@@ -53,4 +53,13 @@ other blocks) gave:
 |---|---|---|---|---|
 | least Vds - Vdsat, codes 0x00 and 0xFF, -20 and 80 C (at least 0.1 V) | 0.170 | 0.143 | 0.161 | 0.130 |
 | device that sets it | core ref output unit | comparator input cascode a | DAC bit 4 cascode | comparator input cascode a |
-| I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.043 | 0.057 | 0.059 | 0.078 |
+| I_B residue after a 64 LSB step, phi held low (at most 0.2 LSB) | 0.043 | 0.057 | 0.059 | 0.078 |
+
+The settling bench is now clocked as in a conversion: phi runs at 5 MHz, and I_B is read where phi rises
+in the first cycle after each SAR step against the same instant in the fifth cycle of that code. We ran it at
+the four crossings (`signoff sim crossings/crossings.toml settling --corner NAME --samples 0 -j 1` on the deck
+of commit 8842d5f, on the circuit before the headroom changes, extracted core and schematic for the other blocks):
+
+| corner | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| I_B residue where phi rises after a SAR step (at most 0.2 LSB) | 0.072 | 0.153 | 0.061 | 0.121 |
