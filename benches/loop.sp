@@ -3,17 +3,20 @@
 * SUPPLY
 Vdd avdd 0 {vdd}
 
-* LOADS, NMOS CASCODE DIODES AS AT THE MIRROR INPUTS
-.subckt diode_load in vss
-XMcasc in in mid vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdiode mid mid vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* NEXT STAGES
+* Each core drives what follows it in the converter: the comparator's A input in reset (phi held low through
+* its level shifter), the interface mirrors and behind dacref the DAC at code 0x80, and the bias pins of both.
+* The code lines sit on the rail or on ground as the level shifters would hold them.
+.subckt next_stages avdd dvdd vss ptat ref bias
+xmirrors avdd vss ref dacref interface_mirrors
+xdac avdd vss dacref avdd vss vss vss vss vss vss vss vss avdd avdd avdd avdd avdd avdd avdd inb bias current_dac
+xcomparator avdd vss dvdd ptat inb phi bias decision current_comparator
+xshiftphi avdd dvdd vss vss phi phib level_shifter
+cdecision decision vss 5f
 .ends
-Xload_ptat ptat 0 diode_load
-Xload_ref ref 0 diode_load
-Xload_bias bias 0 diode_load
-Xload_ctat_ptat ctat_ptat 0 diode_load
-Xload_ctat_ref ctat_ref 0 diode_load
-Xload_ctat_bias ctat_bias 0 diode_load
+Vdvdd dvdd 0 {vlogic}
+Xnext_ptat avdd dvdd 0 ptat ref bias next_stages
+Xnext_ctat avdd dvdd 0 ctat_ptat ctat_ref ctat_bias next_stages
 
 * PTAT LOOP, BROKEN AT THE BASE FOLLOWER GATE
 * The follower inside the core is scaled to nothing in .control and this copy takes its place, so the
