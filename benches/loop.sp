@@ -39,6 +39,12 @@ Vctat_inject ctat_inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0. Self-heating is switched off as in the
+* schematic, and the reset comes before the followers are scaled, because it would undo them.
+alterparam npn13g2 selft=0
+reset
+
 * FOLLOWERS OFF
 op
 ac dec 40 10 1g

@@ -65,6 +65,12 @@ Xnext_ref avdd_ref dvdd 0 ptat_ref ref_ref bias_ref next_stages
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0, and a cold thermal node stalls the 100 us
+* ramp with NaN. Self-heating is switched off as in the schematic, before the first analysis.
+alterparam npn13g2 selft=0
+reset
+
 * Every core starts from zero: with uic, no operating point is solved at zero supply.
 tran 20n 160u uic
 let i_fast = -xfast:ptat#branch
