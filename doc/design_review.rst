@@ -246,7 +246,7 @@ showed it.
 Findings of the margin review
 -----------------------------
 
-A review of the netlists of the direct signal path found the cases D6 to D12. D6 to D10 and D12 are not
+A review of the netlists of the direct signal path found the cases D6 to D12. D7 to D10 and D12 are not
 built yet; the entries below are those that are.
 
 .. list-table::
@@ -258,6 +258,19 @@ built yet; the entries below are those that are.
      - severity
      - fix, or the reason for none
      - covered by
+   * - D6
+     - The start-up and loop benches loaded ptat, ref and bias with NMOS diodes of mirrors that the converter no
+       longer has. With the real loads the extracted core started in 16.4 us at slow and kept 49.7 deg of
+       margin at fast, against our 15 us and 55 deg. The slow mode is the collector mirror's gate pg2, which
+       carried 77 mirror units and was charged by P2 at IC.
+     - high
+     - Each core in the two benches drives the comparator's input in reset, interface_mirrors with the DAC at
+       code 0x80 behind it, and the bias pins of both. The collector current is doubled and pg2 carries 48
+       units, CD1 and CD3 grew, PCB and PC4 keep every mirror unit and cascode 0.12 V beyond saturation.
+       On the extracted core at commit baf2432 the start-up takes 9.2 / 7.1 / 7.9 us and the margin is 70.5 /
+       68.3 / 63.5 deg at slow / tt / fast (design-failure notes on the start-up and the loop margin with
+       the real loads, and on the mirror headroom at twice the density).
+     - startup and loop benches, own rows core_startup_target and core_loop_margin_target, every corner
    * - D11
      - CI took 51 min on 8 cores against the 30 min aimed at: 60 trim runs of about 250 s at one thread were
        about 250 of its 346 CPU-minutes. Each of the deck's ten DC sweeps solved its operating point from zero

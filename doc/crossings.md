@@ -42,3 +42,14 @@ commit cfa8d40):
 | I_B residue after a 64 LSB step (at most 0.2 LSB) | 0.066 | 0.077 | 0.051 | 0.085 |
 
 The other rows of the table above were not run again after that change.
+
+With the core at twice the collector current and its benches loaded with the comparator, interface_mirrors and
+the DAC, the core benches were run again at the four crossings (`signoff sim crossings/crossings.toml startup
+loop --samples 0` at commit baf2432, and `supply` on the same circuit at commit 4abd691, extracted core):
+
+| row (limit) | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| core loop phase margin (at least 45 deg, our target 55) | 70.7 | 63.5 | 67.6 | 67.6 |
+| core start-up (at most 20 us, our target 15) | 8.2 | 5.0 | 4.1 | 8.0 |
+| supply shift, 27 C (at most 0.5 C) | 0.0015 | 0.0029 | 0.0017 | 0.0032 |
+| largest VCE (at most 1.2 V) | 0.75 | 0.63 | 0.76 | 0.61 |
