@@ -246,7 +246,7 @@ showed it.
 Findings of the margin review
 -----------------------------
 
-A review of the netlists of the direct signal path found the cases D6 to D12. D6, D8 to D10 and D12 are not
+A review of the netlists of the direct signal path found the cases D6 to D12. D9, D10 and D12 are not
 built yet; the entries below are those that are.
 
 .. list-table::
@@ -258,6 +258,19 @@ built yet; the entries below are those that are.
      - severity
      - fix, or the reason for none
      - covered by
+   * - D6
+     - The start-up and loop benches loaded ptat, ref and bias with NMOS diodes of mirrors that the converter no
+       longer has. With the real loads the extracted core started in 16.4 us at slow and kept 49.7 deg of
+       margin at fast, against our 15 us and 55 deg. The slow mode is the collector mirror's gate pg2, which
+       carried 77 mirror units and was charged by P2 at IC.
+     - high
+     - Each core in the two benches drives the comparator's input in reset, interface_mirrors with the DAC at
+       code 0x80 behind it, and the bias pins of both. The collector current is doubled and pg2 carries 48
+       units, CD1 and CD3 grew, PCB and PC4 keep every mirror unit and cascode 0.12 V beyond saturation.
+       On the extracted core at commit baf2432 the start-up takes 9.2 / 7.1 / 7.9 us and the margin is 70.5 /
+       68.3 / 63.5 deg at slow / tt / fast (design-failure notes on the start-up and the loop margin with
+       the real loads, and on the mirror headroom at twice the density).
+     - startup and loop benches, own rows core_startup_target and core_loop_margin_target, every corner
    * - D7
      - The settling bench held phi low, so its 64 LSB steps never met the cascodes' hand-over from the dump
        diodes, the kicks of phi and phi2 on the cascode gates, or the reset's own kick on I_B.
@@ -269,6 +282,17 @@ built yet; the entries below are those that are.
        slow, tt and fast (deck of commit 8842d5f), where the unclocked bench read 0.076 LSB at fast. No
        circuit change was needed.
      - settling bench, own row settling_residue, every corner; the crossings table
+   * - D8
+     - No bench showed the 100 mV saturation budget. The first headroom run found the comparator's input
+       cascodes at 0.014 to 0.087 V at code 0xFF and 80 C, and the DAC's dump cascode in triode at 0xFF
+       (-0.082 V at slow), where no cell feeds the dump and its node floats.
+     - medium
+     - The comparator's lift resistor is 890 kOhm instead of 580 kOhm, one MSB unit always feeds the DAC's
+       dump, and the DAC's reference cascodes are 8u x 1u so that the cells' cascodes keep their room
+       (design-failure notes on the comparator's input cascodes and the DAC's dump and cell cascodes). At
+       commit f8bb020 the least margin was 0.165, 0.179 and 0.145 V at slow, tt and fast and at least 0.130 V
+       at the crossings, nominal devices only.
+     - headroom bench, own row headroom, every corner and the crossings
    * - D11
      - CI took 51 min on 8 cores against the 30 min aimed at: 60 trim runs of about 250 s at one thread were
        about 250 of its 346 CPU-minutes. Each of the deck's ten DC sweeps solved its operating point from zero
