@@ -49,6 +49,12 @@ xshift0 avdd dvdd vss trial_0 d0 db0 level_shifter
 
 .control
 set num_threads=1
+
+* The extracted core's HBTs come without the schematic's selft=0, and their thermal nodes went NaN in the
+* operating point at slow. Self-heating is switched off as in the schematic.
+alterparam npn13g2 selft=0
+reset
+
 save xcomparator:b#branch phi_logic xcomparator.pa xcomparator.pb
 tran 2n 4.6u 0 1n
 let i_b = xcomparator:b#branch

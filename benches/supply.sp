@@ -22,6 +22,11 @@ Rtemp avdd 0 1meg ; reads the run temperature
 .control
 set num_threads=1
 
+* The extracted core's HBTs come without the schematic's selft=0, and their thermal nodes went NaN in the
+* operating point at slow. Self-heating is switched off as in the schematic.
+alterparam npn13g2 selft=0
+reset
+
 * SUPPLY SWEEP
 dc Vdd 3.0 3.6 0.1
 let ratio = xcore:ptat#branch/xcore:ref#branch

@@ -76,7 +76,7 @@ XQ2_61 c2 base e2 vss npn13G2 selft=0
 XQ2_62 c2 base e2 vss npn13G2 selft=0
 XQ2_63 c2 base e2 vss npn13G2 selft=0
 XQ2_64 c2 base e2 vss npn13G2 selft=0
-XR1 e2 vss vss rppd w=0.5u l=34.91u b=3 ; IE = dVBE/R1 = 0.76 uA at 27 C, enough gm on pg2 to start within 15 us
+XR1 e2 vss vss rppd w=0.5u l=34.85u b=7 ; sets IE = dVBE/R1 = 0.38 uA at 27 C
 
 * COLLECTOR BUFFERS
 XMN1 d1 gcas c1 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as MN2 so both collectors sit at one voltage
@@ -87,26 +87,26 @@ XMN2 pg2 gcas c2 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4
 * crossover. The outputs take 3/4 of their PTAT share from pg2 and 1/4 from pg3, which adds back IB.
 XMF pg3 d1 base vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide for gm at the base node
 XMS base ns vss vss sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MSD
-XCD1 d1 vss cap_cmim w=45u l=45u ; dominant pole of the PTAT loop, 2.6 times the area for twice the collector current
+XCD1 d1 vss cap_cmim w=28u l=28u ; dominant pole of the PTAT loop
 
 * COLLECTOR MIRROR
 XP1 p1d pg2 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5u x 40u units, long for matching
 XPC1 d1 pcg p1d avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; short cascode, one unit per mirror unit
 XP2 p2d pg2 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as P1
 XPC2 pg2 pcg p2d avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as PC1
-XP3 p3d pg3 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; eight units, so the outputs' pg3 share adds back the base current
-XPC3 pg3 pcg p3d avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same density as PC2
+XP3 p3d pg3 avdd avdd sg13_hv_pmos w=2u l=40u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; senses IC/2 plus both base currents
+XPC3 pg3 pcg p3d avdd sg13_hv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as PC2
 
 * BIASES
-XP6 p6d pg2 avdd avdd sg13_hv_pmos w=2u l=40u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; IC/2 sets the cascode bias
-XPC6 gcas pcg p6d avdd sg13_hv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as PC1
+XP6 p6d pg2 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; IC copy for the cascode bias
+XPC6 gcas pcg p6d avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as PC1
 XMG gcas gcas nb vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; collectors sit one VGS of MNB above ground
 XMNB nb nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; VGS about 0.7 V at 27 C
 XP7 p7d pg2 avdd avdd sg13_hv_pmos w=2u l=40u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; IC/2 for the follower
 XPC7 ns pcg p7d avdd sg13_hv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as PC2
 XMSD ns ns vss vss sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, its error goes into I_PTAT at a quarter
-XMY pcg nb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about IC/4 into PCB
-XPCB pcg pcg avdd avdd sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, pcg low enough for the pg2 units and high enough for PC4
+XMY pcg nb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about IC/2 into PCB
+XPCB pcg pcg avdd avdd sg13_hv_pmos w=0.5u l=28u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel, leaves 0.3 to 0.5 V across the mirror units
 
 * CTAT CELL
 * Q3, four units
@@ -115,26 +115,26 @@ XQ3_2 c3 base3 vss vss npn13G2 selft=0
 XQ3_3 c3 base3 vss vss npn13G2 selft=0
 XQ3_4 c3 base3 vss vss npn13G2 selft=0
 XR2 base3 vss vss rppd w=0.5u l=62.7u b=39 ; VBE/R2 = 0.47 uA at 27 C, trimmed with R1 for the curvature
-XP5 p5d pg2 avdd avdd sg13_hv_pmos w=2u l=40u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; IC/2, 0.38 uA, biases Q3
-XPC5 d3 pcg p5d avdd sg13_hv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as PC1
+XP5 p5d pg2 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; IC copy biases Q3
+XPC5 d3 pcg p5d avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as PC1
 XMN3 d3 gcas c3 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as MN1
 XMF3 pg4 d3 base3 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries VBE/R2 and the base current of Q3
-XP4 p4d pg4 avdd avdd sg13_hv_pmos w=5u l=40u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; ten units, half the density of P2
-XPC4 pg4 pcg p4d avdd sg13_hv_pmos w=10u l=4u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; long, lifts p4d above pg4 so PC4 saturates at fast
-XCD3 d3 vss cap_cmim w=20u l=20u ; dominant pole of the CTAT loop, sized for 55 degrees with the drawn wiring
+XP4 p4d pg4 avdd avdd sg13_hv_pmos w=5u l=40u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; ten units, about the density of P2
+XPC4 pg4 pcg p4d avdd sg13_hv_pmos w=10u l=1u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same density as PC2
+XCD3 d3 vss cap_cmim w=14u l=14u ; dominant pole of the CTAT loop
 
 * OUTPUTS
-XPptat_ic ptat_sum pg2 avdd avdd sg13_hv_pmos w=8u l=40u ng=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 16 units
+XPptat_ic ptat_sum pg2 avdd avdd sg13_hv_pmos w=16u l=40u ng=32 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 32 units
 XPptat_ib ptat_sum pg3 avdd avdd sg13_hv_pmos w=5u l=40u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 units
-XPCptat ptat pcg ptat_sum avdd sg13_hv_pmos w=26u l=1u ng=26 as=8.84p ad=8.84p ps=52.68u pd=52.68u ; one unit per mirror unit
-XPref_ic ref_sum pg2 avdd avdd sg13_hv_pmos w=1.5u l=40u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3 units
+XPCptat ptat pcg ptat_sum avdd sg13_hv_pmos w=42u l=1u ng=42 as=14.28p ad=14.28p ps=84.68u pd=84.68u ; one unit per mirror unit
+XPref_ic ref_sum pg2 avdd avdd sg13_hv_pmos w=3u l=40u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 6 units
 XPref_ib ref_sum pg3 avdd avdd sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
 XPref_ctat ref_sum pg4 avdd avdd sg13_hv_pmos w=5u l=40u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 units
-XPCref ref pcg ref_sum avdd sg13_hv_pmos w=15u l=1u ng=15 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; one unit per mirror unit
-XPbias_ic bias_sum pg2 avdd avdd sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
-XPbias_ib bias_sum pg3 avdd avdd sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units, a quarter of IB too many, 0.1 % of the bias current
+XPCref ref pcg ref_sum avdd sg13_hv_pmos w=18u l=1u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u ; one unit per mirror unit
+XPbias_ic bias_sum pg2 avdd avdd sg13_hv_pmos w=1.5u l=40u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3 units
+XPbias_ib bias_sum pg3 avdd avdd sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
 XPbias_ctat bias_sum pg4 avdd avdd sg13_hv_pmos w=2.5u l=40u ng=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 5 units
-XPCbias bias pcg bias_sum avdd sg13_hv_pmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one unit per mirror unit
+XPCbias bias pcg bias_sum avdd sg13_hv_pmos w=9u l=1u ng=9 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; one unit per mirror unit
 
 * START-UP
 XPW kick vss avdd avdd sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, the only static start-up current

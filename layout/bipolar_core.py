@@ -261,11 +261,11 @@ def build(path):
     # 0.5u x 40u units in rows of two drain pairs (S D S D S). A drain diffusion serves the two units beside it,
     # so units go in pairs of one drain; gates may differ within a pair.
     pairs = [
-        ("ptat_sum", "pg2", "pg2", 8), ("ptat_sum", "pg3", "pg3", 5),
-        ("ref_sum", "pg2", "pg2", 1), ("ref_sum", "pg2", "pg3", 1), ("ref_sum", "pg4", "pg4", 5),
-        ("bias_sum", "pg2", "pg3", 1), ("bias_sum", "pg3", "pg4", 1), ("bias_sum", "pg4", "pg4", 2),
-        ("p1d", "pg2", "pg2", 4), ("p2d", "pg2", "pg2", 4), ("p6d", "pg2", "pg2", 2), ("p7d", "pg2", "pg2", 2),
-        ("p5d", "pg2", "pg2", 2), ("p3d", "pg3", "pg3", 4), ("p4d", "pg4", "pg4", 5),
+        ("ptat_sum", "pg2", "pg2", 16), ("ptat_sum", "pg3", "pg3", 5),
+        ("ref_sum", "pg2", "pg2", 3), ("ref_sum", "pg3", "pg3", 1), ("ref_sum", "pg4", "pg4", 5),
+        ("bias_sum", "pg2", "pg2", 1), ("bias_sum", "pg2", "pg4", 1), ("bias_sum", "pg4", "pg4", 2),
+        ("p1d", "pg2", "pg2", 4), ("p2d", "pg2", "pg2", 4), ("p6d", "pg2", "pg2", 4), ("p7d", "pg2", "pg2", 2),
+        ("p5d", "pg2", "pg2", 4), ("p3d", "pg3", "pg3", 2), ("p4d", "pg4", "pg4", 5),
     ]
     # The order sets the rows; within each row the two pairs take the sides that keep every drain's count of
     # left and right pairs level, so that each device's centroid also sits on the block's vertical axis.
@@ -306,8 +306,8 @@ def build(path):
         tap = core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)
         mirrors = [core.mos("pmosHV", 0.5 * len(gates), 40, strips, gates, x=x0)]
         if len(pair_row) == 1:
-            # the one odd unit, of Pref_ib, beside the last pair
-            mirrors.append(core.mos("pmosHV", 0.5, 40, ["avdd", "ref_sum"], ["pg3"], x=x0 + 85.0))
+            # the one odd unit, Pbias_ib, beside the last pair
+            mirrors.append(core.mos("pmosHV", 0.5, 40, ["avdd", "bias_sum"], ["pg3"], x=x0 + 85.0))
         for item in mirrors:
             for pin in list(item.pins):
                 x, _, net, style, _ = pin
@@ -328,18 +328,18 @@ def build(path):
 
     # CASCODES
     cascodes = [
-        ("ptat_sum", "ptat", 26, 1), ("ref_sum", "ref", 15, 1), ("bias_sum", "bias", 8, 1), ("p1d", "d1", 8, 1),
-        ("p2d", "pg2", 8, 1), ("p3d", "pg3", 8, 1), ("p6d", "gcas", 4, 1), ("p7d", "ns", 4, 1), ("p5d", "d3", 4, 1),
-        ("p4d", "pg4", 10, 4),
+        ("ptat_sum", "ptat", 42), ("ref_sum", "ref", 18), ("bias_sum", "bias", 9), ("p1d", "d1", 8),
+        ("p2d", "pg2", 8), ("p3d", "pg3", 4), ("p6d", "gcas", 8), ("p7d", "ns", 4), ("p5d", "d3", 8),
+        ("p4d", "pg4", 10),
     ]
     items = [core.tap("ntap1", 222, "avdd", x0 - 23.0, -1.9)]
     x = x0
-    for source, drain, ng, length in cascodes:
+    for source, drain, ng in cascodes:
         strips = [source if index % 2 == 0 else drain for index in range(ng + 1)]
-        item = core.mos("pmosHV", float(ng), length, strips, ["pcg"] * ng, x=x)
+        item = core.mos("pmosHV", float(ng), 1, strips, ["pcg"] * ng, x=x)
         items.append(item)
         x = item.right + 1.0
-    items.append(core.mos("pmosHV", 0.5, 34, ["avdd", "pcg"], ["pcg"], x=x))
+    items.append(core.mos("pmosHV", 0.5, 28, ["avdd", "pcg"], ["pcg"], x=x))
     pcb = items[-1]
     top = core.row(items, y, 1.0)
     nwell_high = y + 2.2
@@ -378,8 +378,8 @@ def build(path):
     # They hang from one pin line above the array, left of it, both ends of every resistor facing up.
     # Dummy segments of each resistor's own length flank it. A 0.5 um gap between PCell boxes (0.9 um of
     # poly gap) keeps the salicide and implant blocks of neighbours apart.
-    cap_d1 = core.capacitor(45, "d1", "vss", 0.0)
-    cap_d3 = core.capacitor(20, "d3", "vss", cap_d1.right + 3.0)
+    cap_d1 = core.capacitor(28, "d1", "vss", 0.0)
+    cap_d3 = core.capacitor(14, "d3", "vss", cap_d1.right + 3.0)
     for cap in (cap_d1, cap_d3):
         shift = -(cap.high - 0.6)
         cap.y = shift
@@ -389,7 +389,7 @@ def build(path):
             pin[1] += shift
     x = cap_d3.right + 4.0
     res_items = []
-    for l, b, ends in ((62.7, 39, ("base3", "vss")), (34.91, 3, ("e2", "vss"))):
+    for l, b, ends in ((62.7, 39, ("base3", "vss")), (34.85, 7, ("e2", "vss"))):
         for segments, nets in ((0, ("vss", "vss")), (b, ends), (0, ("vss", "vss"))):
             item = core.resistor(l, segments, nets, x)
             res_items.append(item)

@@ -2,8 +2,8 @@
 
 layout/bipolar_core.py draws the core with klayout.db and the kit's PCells (`make core-gds` writes
 build/bipolar_core.gds, `make core` then runs its sign-off). Every device is the kit's PCell with the schematic's
-w, l and ng. The drawing is 266 um x 264 um (70,100 um2), far above the 6,500 um2 planned for the core, because
-the 95 mirror units of 0.5u x 40u and the 0.5u x 200u start-up pull-up set the width of their rows.
+w, l and ng. The drawing is 263 um x 290 um (76,300 um2), far above the 6,500 um2 planned for the core, because
+the 119 mirror units of 0.5u x 40u and the 0.5u x 200u start-up pull-up set the width of their rows.
 
 ![bipolar_core layout](bipolar_core_layout.png)
 
@@ -13,8 +13,8 @@ The picture is drawn by doc/plot_layout.py from the GDS.
 
 From the bottom up:
 
-- The PMOS mirror block, 24 rows of pmosHV units (0.5u x 40u) above their own n-well taps.
-- The start-up pull-up PW, then the cascodes and PCB in one row. PC4 has 1u x 4u units, the other cascodes 1u x 1u.
+- The PMOS mirror block, 30 rows of pmosHV units (0.5u x 40u) above their own n-well taps.
+- The start-up pull-up PW, then the cascodes and PCB in one row.
 - The bipolar array at the right, with R1, R2 and the two MIM capacitors hanging from one line above its left.
 - The NMOS devices in one row at the top, right-aligned.
 
@@ -32,15 +32,15 @@ tracks run at 0.8 um pitch, because base, c1, c2, c3 and base3 carry the fast po
 
 ## Resistors
 
-R1 (4 segments of 34.91 um) and R2 (40 segments of 62.7 um) are each one rppd serpentine with the schematic's
+R1 (8 segments of 34.85 um) and R2 (40 segments of 62.7 um) are each one rppd serpentine with the schematic's
 w, l and b, both ends facing up. Each is flanked by a dummy segment of its own length on either side, with both
 ends on vss, 0.9 um from its outer segment. R1 and R2 are not interleaved. They carry different currents, and
 an error in their ratio moves the slope of I_REF, which the two-point trim takes out.
 
 ## Mirror units
 
-Two units share each drain diffusion (S D S D S), so the 95 units go in 47 pairs of one drain, plus the single
-unit of Pref_ib beside the last pair. The pairs of all fifteen mirror devices are interleaved through the
+Two units share each drain diffusion (S D S D S), so the 119 units go in 59 pairs of one drain, plus the single
+unit of Pbias_ib beside the last pair. The pairs of all fifteen mirror devices are interleaved through the
 block in one order that spaces the units of each device evenly, so every device's centroid lies near the
 block's centre and P1, P2 and the outputs see the same gradient. Gates and drains drop onto Metal4 straps of
 their net beside the finger or drain diffusion, so each net crosses the block once. The sources go to the well
@@ -49,18 +49,16 @@ tap of their row.
 ## Extracted core
 
 Figures from the extracted netlist of this layout (`signoff extract signoff/core.toml bipolar_core` and the
-runs named below, on the circuit of commit baf2432, no mismatch). The start-up and loop benches load each core
-with the comparator's input in reset, interface_mirrors with the DAC at code 0x80, and the bias pins of both.
+runs named below).
 
 | figure | slow | tt | fast | run |
 |---|---|---|---|---|
 | working npn13G2 instances (Q1 + Q2 + Q3) | | 8 + 64 + 4 | | tests/test_core_layout.py |
-| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0015 | 0.0023 | 0.0029 | `signoff run signoff/core.toml` (core alone, mirror inputs as bench load) |
-| loop phase margin, PTAT / CTAT loop (deg) | 70.5 / 72.1 | 68.8 / 68.3 | 66.9 / 63.5 | `signoff sim signoff/tustempsar.toml loop --corner C --samples 0` |
-| start-up, worst of 1 us and 100 us ramps (us) | 9.2 | 7.1 | 7.9 | `signoff sim signoff/tustempsar.toml startup --corner C --samples 0` |
-| wiring on pg2 / base / c2 (fF) | | 519 / 206 / 194 | | the extracted netlist, sum of its capacitors on each net |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0013 | 0.0017 | 0.0032 | `signoff sim signoff/core.toml supply` (core alone, mirror inputs as bench load) |
+| loop phase margin (deg) | 56.1 | 54.6 | 49.7 | `signoff sim signoff/tustempsar.toml loop` |
+| start-up, worst of 1 us and 100 us ramps (us) | 17.3 | 16.4 | 15.4 | `signoff sim signoff/tustempsar.toml startup` |
+| wiring on pg2 / base / c2 (fF) | | 747 / 206 / 194 | | the extracted netlist |
 
-The schematic gives 73 to 78 deg of margin, so the extracted wiring costs about 8 to 10 deg. At slow the
-schematic starts in 12.3 us, later than the extracted core. We have not traced that difference. The extracted
-npn13G2 instances lose the schematic's `selft=0`. The start-up and loop decks switch self-heating off again, the
-supply deck leaves it on.
+The schematic gives 66 deg of margin and 7.3 us of start-up at tt, so the extracted wiring costs about 11 deg
+and 9 us, and the start-up keeps only 2.7 us of margin at slow. The extracted npn13G2 instances lose the
+schematic's `selft=0`, so self-heating is on in every extracted run. It made no difference to the start-up.

@@ -44,7 +44,7 @@ commit cfa8d40):
 
 The other rows of the table above were not run again after that change.
 
-The headroom bench joined the crossings later. On the circuit of commit f8bb020 (before the core's change below), with the comparator's lift, the
+The headroom bench joined the crossings later. On the circuit of commit f8bb020, with the comparator's lift, the
 dump's keep-alive unit and the wider DAC reference cascodes, `signoff sim crossings/crossings.toml headroom settling --corner
 slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs --samples 0 -j 2` (extracted core, schematic for the
 other blocks) gave:
@@ -63,14 +63,3 @@ of commit 8842d5f, on the circuit before the headroom changes, extracted core an
 | corner | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|
 | I_B residue where phi rises after a SAR step (at most 0.2 LSB) | 0.072 | 0.153 | 0.061 | 0.121 |
-
-With the core at twice the collector current and its benches loaded with the comparator, interface_mirrors and
-the DAC, the core benches were run again at the four crossings (`signoff sim crossings/crossings.toml startup
-loop --samples 0` at commit baf2432, and `supply` on the same circuit at commit 4abd691, extracted core):
-
-| row (limit) | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
-|---|---|---|---|---|
-| core loop phase margin (at least 45 deg, our target 55) | 70.7 | 63.5 | 67.6 | 67.6 |
-| core start-up (at most 20 us, our target 15) | 8.2 | 5.0 | 4.1 | 8.0 |
-| supply shift, 27 C (at most 0.5 C) | 0.0015 | 0.0029 | 0.0017 | 0.0032 |
-| largest VCE (at most 1.2 V) | 0.75 | 0.63 | 0.76 | 0.61 |

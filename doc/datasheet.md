@@ -139,13 +139,13 @@ latch resolves, about 16 uA averaged over a cycle in a scratch transient of the 
 
 | block | area (um2) | source |
 |---|---|---|
-| bipolar_core | 70,100 (266 x 264 um) | drawn, layout/bipolar_core.py |
+| bipolar_core | 76,300 (263 x 290 um) | drawn, layout/bipolar_core.py |
 | sar_logic | 3,456 core area, in a 96.5 x 96.5 um die | placed and routed, flow/orfs.py |
 | current_dac | 5,000 | estimate, not drawn |
 | interface_mirrors | 2,000 | estimate, not drawn |
 | current_comparator and level shifters | 3,000 | estimate, not drawn: 1,000 of devices, about 1,000 of rppd and 650 of MIM |
 
-The core is far above the 6,500 um2 that the architecture budgets, because its 95 mirror units of 0.5u x 40u
+The core is far above the 6,500 um2 that the architecture budgets, because its 119 mirror units of 0.5u x 40u
 and the 0.5u x 200u start-up pull-up set the width of their rows (doc/bipolar_core_layout.md). The logic's area
 is the flow bench's core area from `signoff sim signoff/tustempsar.toml flow`. The other blocks are the
 architecture's budgets, not drawn.
