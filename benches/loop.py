@@ -82,6 +82,8 @@ def main():
     figures = [line.strip() for line in run.stdout.splitlines() if FIGURE.match(line)]
     if run.returncode != 0 or not any(line.startswith("phase_margin_deg") for line in figures):
         raise DeckError(f"ngspice gave no phase margin (exit {run.returncode}); see {folder}/run.log")
+    if "transient op started" in (run.stdout + run.stderr).lower():
+        raise DeckError(f"the operating point came from the transient fallback, not a DC solution; see {folder}/run.log")
     print("\n".join(figures))
 
 

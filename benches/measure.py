@@ -504,10 +504,24 @@ def follow(folder, command, poll=5.0):
         raise MeasureError(f"the convert run gave {len(shown)} of {len(TEMPERATURES)} temperatures")
 
 
+# OPERATING POINT
+
+def check_operating_point(lines, path):
+    """Fail a run whose operating point came from ngspice's transient fallback.
+
+    When gmin and source stepping fail, ngspice runs a 10 us transient and takes its end as the operating
+    point. The signal path's references settle more slowly than that, so the figures would rest on a
+    state that is not a DC solution.
+    """
+    for line in lines:
+        if "transient op started" in line.lower():
+            raise MeasureError(f"the operating point came from the transient fallback, not a DC solution; see {path}")
+
+
 # COMMAND LINE
 
 BENCHES = {"convert": convert_figures, "testmode": testmode_figures, "trim": trim_figures}
-USAGE = ("usage: measure.py convert|testmode|trim [LOG]\n"
+USAGE = ("usage: measure.py convert|testmode|trim [LOG] | operating-point [LOG]\n"
          "       measure.py table FOLDER | trim-table FOLDER | testmode-report FOLDER | follow FOLDER COMMAND...\n"
          "       measure.py check-code CODE | check-trim T1 T2")
 
@@ -533,11 +547,14 @@ def run(argv):
     if len(argv) == 4 and argv[1] == "check-trim":
         parse_trim_points(argv[2], argv[3])
         return
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+    if len(argv) not in (2, 3) or (argv[1] not in BENCHES and argv[1] != "operating-point"):
         raise MeasureError(USAGE)
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     lines = read_lines(path)
+    check_operating_point(lines, path)
+    if bench == "operating-point":
+        return
     if bench == "trim":
         figures = trim_figures(*trim_run(lines, path))
     else:

@@ -69,7 +69,7 @@ Bdb1 db1 0 V = {vdd} - v(d1)
 Bdb0 db0 0 V = {vdd} - v(d0)
 
 * Some mismatch seeds find no operating point without a shunt; 1 TOhm on every node leaks at most 3.6 pA.
-.options klu method=gear rshunt=1e12 gmin=1e-11 noinit
+.options klu method=gear rshunt=1e12 gmin=1e-11 noinit gminfactor=3
 .probe i(xcomparator:4) i(xcomparator:5) i(xcore:3) i(xcore:4) i(xmirrors:4)
 * The comparator sinks its input currents and reads them positive; the core sources and reads negative.
 

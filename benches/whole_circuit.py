@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TEMPERATURES = ("-20", "27", "80")
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"interrupted due to error|unable to open|failed!|no such vector", re.I | re.M)
+                      r"interrupted due to error|unable to open|failed!|no such vector|transient op", re.I | re.M)
 
 
 # DECKS

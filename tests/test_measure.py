@@ -433,6 +433,35 @@ def test_command_line_trim_with_a_garbled_threshold_fails(tmp_path, line):
     assert result.returncode != 0
 
 
+def test_command_line_trim_from_the_transient_fallback_fails(tmp_path):
+    result = run_trim(tmp_path, GRID + ["Note: Transient op started"] + trim_lines() + SEARCHES)
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr
+
+
+# OPERATING POINT
+
+def run_operating_point(tmp_path, lines):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    return subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"),
+                           "operating-point", str(log)], capture_output=True, text=True)
+
+
+def test_operating_point_from_gmin_stepping_passes(tmp_path):
+    result = run_operating_point(tmp_path, ["Note: Starting dynamic gmin stepping",
+                                            "Note: Dynamic gmin stepping completed", "settle_residue_lsb = 0.07"])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_operating_point_from_the_transient_fallback_fails(tmp_path):
+    result = run_operating_point(tmp_path, ["Warning: source stepping failed", "Note: Transient op started",
+                                            "Note: Transient op finished successfully"])
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr
+
+
 # TRIM TABLE
 
 SEARCHES = ["trimthreshold -20 threshold_lsb 0.5", "trimthreshold 80 threshold_lsb 0.5"]

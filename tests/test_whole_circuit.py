@@ -85,6 +85,13 @@ def test_an_error_on_stderr_stops_the_bench(tmp_path, monkeypatch):
         whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
 
 
+def test_an_operating_point_from_the_transient_fallback_stops_the_bench(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "convert run code 29",
+                 "echo 'Note: Transient op started' >&2; echo 'Note: Transient op finished successfully' >&2")
+    with pytest.raises(measure.MeasureError, match="Transient op; see .*one.err"):
+        whole_circuit.run_deck("one", "benches/convert.sp", {}, str(tmp_path))
+
+
 def test_a_non_zero_exit_stops_the_bench(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "convert run code 29", status=1)
     with pytest.raises(measure.MeasureError, match="exit status 1"):

@@ -1,0 +1,27 @@
+# bipolar_core: loop margin below 55 degrees with the real loads
+
+## What failed
+With the start-up and loop benches loading the core with the comparator's input in reset, interface_mirrors
+with the DAC behind it and the bias pins of both, the extracted core kept 54.6 deg of phase margin at tt (PTAT
+loop) and 49.7 deg at fast (CTAT loop, PTAT loop 53.0 deg). Slow had 56.1 deg. That meets the specification's
+45 deg but not the 55 deg that we design to (`signoff run signoff/tustempsar.toml` of commit a94e304 on this machine).
+
+## Cause
+Both loops cross over too close to the poles at the base and collector nodes, which the drawn wiring lowers
+(747 fF on pg2, 206 fF on base, 194 fF on c2). The schematic gives about 10 deg more. The real loads moved the
+margins by less than 0.1 deg against the diode stand-ins, so the shortfall was there before and the stand-ins
+did not hide it.
+
+## Fix
+CD1 grew from 28 x 28 um to 34 x 34 um and CD3 from 14 x 14 um to 20 x 20 um, in the schematic and in
+layout/bipolar_core.py. The capacitors are open in DC, so no operating point moves. With the extracted core
+(`signoff sim signoff/tustempsar.toml loop startup --corner tt,slow,fast --samples 0`):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| PTAT loop margin (deg), before / after | 54.6 / 62.3 | 56.1 / 63.7 | 53.0 / 60.7 |
+| CTAT loop margin (deg), before / after | 54.9 / 68.3 | 59.8 / 72.2 | 49.7 / 63.6 |
+
+A core with twice the collector current and 48 units on pg2 instead of 77 also met both targets (start-up 9.2 us
+at slow, margin at least 63.5 deg), but together with the headroom changes of the comparator and the DAC it lost
+the operating points of many decks, so it is not in the circuit (note on the signal path's operating points).
