@@ -61,9 +61,7 @@ Xnext_slow avdd_slow dvdd 0 ptat_slow ref_slow bias_slow next_stages
 Xnext_ref avdd_ref dvdd 0 ptat_ref ref_ref bias_ref next_stages
 
 .probe i(xfast:3) i(xslow:3) i(xref:3)
-* Without the shunt, the 100 us ramp stopped on "timestep too small" in a cold HBT near 1.34 V of supply at
-* slow. With the shunt and the signal-path decks' gmin of 1e-11 it stopped there too.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -87,7 +87,7 @@ XMN2 pg2 gcas c2 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4
 * crossover. The outputs take 3/4 of their PTAT share from pg2 and 1/4 from pg3, which adds back IB.
 XMF pg3 d1 base vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide for gm at the base node
 XMS base ns vss vss sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MSD
-XCD1 d1 vss cap_cmim w=34u l=34u ; dominant pole of the PTAT loop, 55 deg of margin with the extracted wiring and real loads
+XCD1 d1 vss cap_cmim w=28u l=28u ; dominant pole of the PTAT loop
 
 * COLLECTOR MIRROR
 XP1 p1d pg2 avdd avdd sg13_hv_pmos w=4u l=40u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5u x 40u units, long for matching
@@ -121,7 +121,7 @@ XMN3 d3 gcas c3 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMF3 pg4 d3 base3 vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries VBE/R2 and the base current of Q3
 XP4 p4d pg4 avdd avdd sg13_hv_pmos w=5u l=40u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; ten units, about the density of P2
 XPC4 pg4 pcg p4d avdd sg13_hv_pmos w=10u l=1u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same density as PC2
-XCD3 d3 vss cap_cmim w=20u l=20u ; dominant pole of the CTAT loop, 55 deg at fast with the extracted wiring
+XCD3 d3 vss cap_cmim w=14u l=14u ; dominant pole of the CTAT loop
 
 * OUTPUTS
 XPptat_ic ptat_sum pg2 avdd avdd sg13_hv_pmos w=16u l=40u ng=32 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 32 units

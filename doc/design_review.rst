@@ -260,16 +260,15 @@ built yet; the entries below are those that are.
      - covered by
    * - D6
      - The start-up and loop benches loaded ptat, ref and bias with NMOS diodes of mirrors that the converter no
-       longer has. With the real loads the extracted core started in 16.4 us at slow and kept 49.7 deg of
-       margin at fast, against our 15 us and 55 deg. The slow mode is the collector mirror's gate pg2, which
-       carried 77 mirror units and was charged by P2 at IC.
+       longer has. With the real loads the extracted core keeps 54.6 deg of loop margin at tt and 49.7 deg at
+       fast, against the 55 deg we design to; the loads themselves moved the margins by less than 0.1 deg.
      - high
      - Each core in the two benches drives the comparator's input in reset, interface_mirrors with the DAC at
-       code 0x80 behind it, and the bias pins of both. The collector current is doubled and pg2 carries 48
-       units, CD1 and CD3 grew, PCB and PC4 keep every mirror unit and cascode 0.12 V beyond saturation.
-       On the extracted core at commit baf2432 the start-up takes 9.2 / 7.1 / 7.9 us and the margin is 70.5 /
-       68.3 / 63.5 deg at slow / tt / fast (design-failure notes on the start-up and the loop margin with
-       the real loads, and on the mirror headroom at twice the density).
+       code 0x80 behind it, and the bias pins of both, from its own rail. The start-up takes 14.8 / 13.6 / 14.5
+       us at tt / slow / fast (sign-off run of commit a94e304), within the 15 us we design to. The margin target
+       is open (signoff/pending): larger loop capacitors met it but cost two trim seeds their threshold search,
+       and a core at twice the collector current lost the signal path's operating points together with the D8
+       fixes (design-failure notes on the loop margin with the real loads and on the operating points).
      - startup and loop benches, own rows core_startup_target and core_loop_margin_target, every corner
    * - D7
      - The settling bench held phi low, so its 64 LSB steps never met the cascodes' hand-over from the dump
@@ -278,9 +277,10 @@ built yet; the entries below are those that are.
      - The bench clocks phi at 5 MHz through its level shifter, steps the code through the shifters on the
        rising edge, and reads I_B where phi rises in the first cycle after each step against the same instant
        in the fifth cycle of that code. The 0x7F to 0x80 step is added, and no residue is printed unless the
-       p-latch decided in every cycle. The worst step, 0x80 to 0xC0, leaves 0.079, 0.069 and 0.154 LSB at
-       slow, tt and fast (deck of commit 8842d5f), where the unclocked bench read 0.076 LSB at fast. No
-       circuit change was needed.
+       p-latch decided in every cycle. On the circuit before the D8 fixes the worst step, 0x80 to 0xC0, left
+       0.079, 0.069 and 0.154 LSB at slow, tt and fast (deck of commit 8842d5f), where the unclocked bench read
+       0.076 LSB at fast. With the D8 fixes the worst is 0.068 LSB at slow (sign-off run of commit a94e304). No
+       circuit change was needed for it.
      - settling bench, own row settling_residue, every corner; the crossings table
    * - D8
      - No bench showed the 100 mV saturation budget. The first headroom run found the comparator's input
@@ -291,7 +291,9 @@ built yet; the entries below are those that are.
        dump, and the DAC's reference cascodes are 8u x 1u so that the cells' cascodes keep their room
        (design-failure notes on the comparator's input cascodes and the DAC's dump and cell cascodes). At
        commit f8bb020 the least margin was 0.165, 0.179 and 0.145 V at slow, tt and fast and at least 0.130 V
-       at the crossings, nominal devices only.
+       at the crossings, nominal devices only. The added unit drew part of the trim bench's mismatch seeds
+       anew, and the hot-end spread row now misses by 1.7 codes (design-failure note on the spread after the
+       headroom changes, signoff/pending).
      - headroom bench, own row headroom, every corner and the crossings
    * - D11
      - CI took 51 min on 8 cores against the 30 min aimed at: 60 trim runs of about 250 s at one thread were

@@ -378,8 +378,8 @@ def build(path):
     # They hang from one pin line above the array, left of it, both ends of every resistor facing up.
     # Dummy segments of each resistor's own length flank it. A 0.5 um gap between PCell boxes (0.9 um of
     # poly gap) keeps the salicide and implant blocks of neighbours apart.
-    cap_d1 = core.capacitor(34, "d1", "vss", 0.0)
-    cap_d3 = core.capacitor(20, "d3", "vss", cap_d1.right + 3.0)
+    cap_d1 = core.capacitor(28, "d1", "vss", 0.0)
+    cap_d3 = core.capacitor(14, "d3", "vss", cap_d1.right + 3.0)
     for cap in (cap_d1, cap_d3):
         shift = -(cap.high - 0.6)
         cap.y = shift

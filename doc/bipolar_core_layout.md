@@ -55,10 +55,14 @@ runs named below).
 |---|---|---|---|---|
 | working npn13G2 instances (Q1 + Q2 + Q3) | | 8 + 64 + 4 | | tests/test_core_layout.py |
 | supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0013 | 0.0017 | 0.0032 | `signoff sim signoff/core.toml supply` (core alone, mirror inputs as bench load) |
-| loop phase margin (deg) | 56.1 | 54.6 | 49.7 | `signoff sim signoff/tustempsar.toml loop` |
-| start-up, worst of 1 us and 100 us ramps (us) | 17.3 | 16.4 | 15.4 | `signoff sim signoff/tustempsar.toml startup` |
+| loop phase margin, least of the PTAT and CTAT loops (deg) | 56.1 | 54.6 | 49.7 | `signoff run signoff/tustempsar.toml`, commit a94e304 |
+| start-up, worst of 1 us and 100 us ramps (us) | 13.6 | 14.8 | 14.5 | `signoff run signoff/tustempsar.toml`, commit a94e304 |
 | wiring on pg2 / base / c2 (fF) | | 747 / 206 / 194 | | the extracted netlist |
 
-The schematic gives 66 deg of margin and 7.3 us of start-up at tt, so the extracted wiring costs about 11 deg
-and 9 us, and the start-up keeps only 2.7 us of margin at slow. The extracted npn13G2 instances lose the
-schematic's `selft=0`, so self-heating is on in every extracted run. It made no difference to the start-up.
+Both benches load the core with what it drives in the converter: the comparator's input in reset,
+interface_mirrors with the DAC behind it, and the bias pins of both. The loop capacitors are CD1 28 x 28 um and
+CD3 14 x 14 um. The margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast
+(design-failure note on the loop margin with the real loads), and the start-up keeps 0.2 us of room against
+the 15 us we design to at tt, its worst corner. The extracted npn13G2 instances lose the schematic's `selft=0`,
+so every deck that holds the extracted core switches self-heating off with `alterparam` before its first
+analysis.

@@ -11,8 +11,7 @@ transient fallback either stopped on "timestep too small" in the core's HBTs or,
 residue.
 
 With the core as drawn and the same headroom changes (commit a94e304) the same run lost one trim seed (slow
-seed 11, first DC sweep at -20 C) and the start-up deck stopped at slow on "timestep too small" in a cold HBT of
-the 100 us ramp's core, near 1.34 V of supply, once the loop capacitors had grown.
+seed 11, first DC sweep at -20 C).
 
 ## Cause
 Numerical, as far as the runs show. Op-only copies of the failing settling deck found one DC solution from
@@ -25,12 +24,19 @@ ngspice's gmin factor of 10 and solved with factors of 3 and 1.5. Why the HBT mo
 without a shunt is open.
 
 ## Fix
-- The trim deck steps gmin by a factor of 3 (`gminfactor=3`). RESULT_TRIM
-- The start-up deck carries the 1 TOhm shunt and the 1e-11 gmin of the settling and trim decks. Its slow run then
-  went through the ramp (13.3 us at slow on the core with the larger loop capacitors).
-- The redesigned core is not in the circuit. Its start-up and margin targets are met by the drawn core with
-  larger loop capacitors (note on the loop margin with the real loads), and its operating-point study, with a
-  check that refuses any figure from ngspice's transient fallback, is kept for the next core change.
+- The trim deck steps gmin by a factor of 3 (`gminfactor=3`). With it all 60 runs of `signoff sim
+  signoff/tustempsar.toml trim --corner slow,fast,tt --samples 20 -j 7` (circuit of commit a94e304) found their
+  operating points.
+- The start-up deck stopped only with the larger loop capacitors, which are not in the circuit (note on the loop
+  margin with the real loads). A 1 TOhm shunt on every node carried it through the ramp there, and the
+  signal-path decks' gmin of 1e-11 beside the shunt did not.
+- No figure may rest on the transient fallback. The whole-circuit, noise and loop benches treat "transient op"
+  in ngspice's output as a failure, as the headroom bench does, and `measure.py` refuses a trim, settling or
+  supply log that shows it. Applied to the logs of the 44be7bb run, the check fails 9 of the 11 lost trim
+  runs, the convert, agreement, testmode and noise runs at tt and the settling run at slow, and none of the runs
+  that passed.
+- The redesigned core is not in the circuit. The drawn core meets the start-up target with its real loads, and
+  the margin target stays open (note on the loop margin with the real loads).
 
 The gmin factor is a setting for these seeds and this circuit, not a cure. Earlier work on the trim deck saw
 factors of 2, 3, 1.5 and 10 each fail on some seed where another solved, so a change of the circuit can again
