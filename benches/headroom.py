@@ -1,10 +1,9 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
-from loop import subcircuit_lines
+from loop import run_deck, splice, subcircuit_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "headroom.sp")
@@ -140,16 +139,11 @@ def find_devices(netlist, schematics, groups=GROUPS):
 # DECK
 
 def deck(template, devices, header, netlist):
-    lines = template.splitlines()
-    if MARGINS not in lines:
-        raise HeadroomError(f"the headroom deck has no line {MARGINS!r}")
     margins = []
     for path, entry in devices.items():
         margins += [f"    let margin = @n.{path}.nsg13_hv_{entry['kind']}[vsat]",
                     f'    echo "headroom $code $temperature {path} $&margin"']
-    at = lines.index(MARGINS)
-    body = lines[1:at + 1] + margins + lines[at + 1:]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return splice(template, MARGINS, margins, header, netlist, HeadroomError, "headroom")
 
 
 # MARGINS
@@ -226,12 +220,7 @@ def run(folder, header, netlist_path, groups=GROUPS):
             with open(SCHEMATIC.format(cell=entry["cell"])) as handle:
                 schematics[entry["cell"]] = handle.read()
     devices = find_devices(netlist, schematics, groups)
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(template, devices, header, netlist_path))
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    result = run_deck(folder, deck(template, devices, header, netlist_path))
     failure = FAILURES.search(result.stdout + result.stderr)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {result.returncode}"

@@ -52,17 +52,33 @@ def followers(text, gate, ends, cell="bipolar_core"):
     return names
 
 
-def deck(template, text, header, netlist):
+def splice(template, marker, inserted, header, netlist, error=DeckError, bench="loop"):
+    """The deck with the kit's header and the netlist after its title line and the lines inserted after marker."""
     lines = template.splitlines()
-    if MARKER not in lines:
-        raise DeckError(f"the loop deck has no line {MARKER!r}")
+    if marker not in lines:
+        raise error(f"the {bench} deck has no line {marker!r}")
+    at = lines.index(marker)
+    body = lines[1:at + 1] + inserted + lines[at + 1:]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run_deck(folder, text):
+    """ngspice on the deck written to folder/run.sp, its output kept in folder/run.log."""
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return result
+
+
+def deck(template, text, header, netlist):
     alters = []
     for instance, (gate, ends) in FOLLOWERS.items():
         for name in followers(text, gate, ends):
             alters.append(f"alter @n.{instance}.{name}.nsg13_hv_nmos[mult]=1e-9")
-    at = lines.index(MARKER)
-    body = lines[1:at + 1] + alters + lines[at + 1:]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return splice(template, MARKER, alters, header, netlist)
 
 
 def main():
@@ -73,12 +89,7 @@ def main():
         template = handle.read()
     with open(netlist) as handle:
         text = handle.read()
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(template, text, header, netlist))
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
+    run = run_deck(folder, deck(template, text, header, netlist))
     figures = [line.strip() for line in run.stdout.splitlines() if FIGURE.match(line)]
     if run.returncode != 0 or not any(line.startswith("phase_margin_deg") for line in figures):
         raise DeckError(f"ngspice gave no phase margin (exit {run.returncode}); see {folder}/run.log")

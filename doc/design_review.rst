@@ -42,8 +42,9 @@ Findings of the plan review
      - A start-up bench that measures settling against the core's own final value passes a core that never
        starts.
      - high
-     - The reference is a second core forced into its started state. A core that never reaches it prints no
-       settling time and fails.
+     - Each core settles against its own I_PTAT at the end of a 160 us run, and the row core_startup_final
+       holds that final current within 1 % of a second core forced into its started state, so a core that
+       never starts fails it.
      - startup bench, 1 us and 100 us ramps, every corner
    * - R5
      - Model agreement judged on single noisy conversions passes all nine comparisons only about one run in
@@ -264,12 +265,15 @@ built yet; the entries below are those that are.
        fast, against the 55 deg we design to; the loads themselves moved the margins by less than 0.1 deg.
      - high
      - Each core in the two benches drives the comparator's input in reset, interface_mirrors with the DAC at
-       code 0x80 behind it, and the bias pins of both, from its own rail. The start-up takes 14.8 / 13.6 / 14.5
-       us at tt / slow / fast (sign-off run of commit a94e304), within the 15 us we design to. The margin target
+       code 0x80 behind it, and the bias pins of both, from its own rail. Against its own final value the
+       start-up takes 32.5 / 33.9 / 31.6 us at tt / slow / fast (`signoff sim ... startup` on the core of commit
+       5cfd0fe), against 20 us: the bench had settled each core against a force-started second core with the same
+       slow tail (design-failure note on the start-up's slow pole, signoff/pending). The margin target
        is open (signoff/pending): larger loop capacitors met it but cost two trim seeds their threshold search,
        and a core at twice the collector current lost the signal path's operating points together with the D8
        fixes (design-failure notes on the loop margin with the real loads and on the operating points).
-     - startup and loop benches, own rows core_startup_target and core_loop_margin_target, every corner
+     - startup and loop benches, own rows core_startup_target, core_startup_final and
+       core_loop_margin_target, every corner
    * - D7
      - The settling bench held phi low, so its 64 LSB steps never met the cascodes' hand-over from the dump
        diodes, the kicks of phi and phi2 on the cascode gates, or the reset's own kick on I_B.

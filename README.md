@@ -23,63 +23,82 @@ the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves f
 
 ## Results
 
-The table's figures come from one `.ci/run` on a fresh clone of commit 2355fa6 on 2026-12-23 with an empty HOME.
-CI now takes 32 min on 8 cores against the 30 min aimed at (a clean-clone run at commit 5bece57, below; the
-2355fa6 run took 52.6 min, before the trim bench was cut). In the 2355fa6 run signoff/core.toml and
-signoff/tustempsar.toml both ended in SIGNOFF PASS, with every row met and all three planted faults of
-tustempsar.toml and the layout fault of core.toml caught. The core is the extracted netlist of its layout in every bench that holds it, the
-other analog blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the
+The table's figures come from `signoff run signoff/tustempsar.toml` of commit a94e304 on this machine (8 cores),
+and the trim and spread rows from `signoff sim signoff/tustempsar.toml trim --corner slow,fast,tt --samples 20`
+on the same circuit with the trim deck of commit 5cfd0fe, which steps gmin by a factor of 3. The start-up rows
+come from the start-up bench of this commit, which settles each core against its own final value, on the same
+circuit (`signoff sim signoff/tustempsar.toml startup --corner tt` and `--corner slow,fast`). The circuit has
+not changed since a94e304. The core is the extracted netlist of its layout in every bench that holds it, the other
+analog blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the
 resolution rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.13 | 0.58 | 0.29 |
-| codes at -20 / 80 C | at least 8 / at most 247 | 25 / 226 | 22 / 221 | 26 / 229 |
-| code span, 80 C less -20 C | at least 180 | 201 | 199 | 203 |
+| code error against the ideal code, -20/27/80 C (LSB) | at most 1 | 0.18 (least) | 0.37 (worst) | |
+| codes at -20 / 80 C | at least 8 / at most 247 | | 23 (least) / 221 | 26 / 229 (greatest) |
+| code span, 80 C less -20 C | at least 180 | | 198 (least) | 203 (greatest) |
 | forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
-| analog power during conversion, 27 C (uW) | at most 120 at tt | 80.6 | | |
-| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 (stretch 1.2) | | | 1.07 (worst) |
-| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | | 0.44 (worst) | |
-| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | | | 254.3 (worst) |
-| supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 |
-| core start-up after 1 us and 100 us ramps (us) | at most 20 | | 17.3 | |
-| core loop phase margin (deg) | at least 45 | | | 49.7 |
-| settling residue where phi rises after a SAR step, clocked (LSB) | at most 0.2 (own row) | 0.069 | 0.079 | 0.154 (worst) |
-| resolution at 32 conversions, model (K rms) | at most 0.2 (stretch 0.15) | 0.128 (worst) | 0.123 | |
-| resolution gain, one over 32 conversions, model | at least 4 | 5.39 (least) | | |
-| white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.51 (least) | 1.87 (greatest) |
+| analog power during conversion, 27 C (uW) | at most 120 at tt | 80.7 | | |
+| trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 (stretch 1.2) | | 1.07 (worst) | |
+| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | 3.99 | 2.25 (worst) | 4.62 |
+| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | 253.5 | 248.7 | **256.7, missed** |
+| supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 (worst) |
+| core start-up after 1 us and 100 us ramps, real loads, against its own final value (us) | at most 20; 15 (own row) | **32.5, missed** | **33.9, missed** (worst) | **31.6, missed** |
+| core's final I_PTAT against a force-started core (%) | at most 1 (own row) | 0.00004 | 0.00007 | 0.00003 |
+| core loop phase margin, real loads (deg) | at least 45; 55 (own row) | **54.6, missed** | 56.1 | **49.7, missed** |
+| settling residue where phi rises after a SAR step, clocked (LSB) | at most 0.2 (own row) | | 0.068 (worst) | |
+| least Vds - Vdsat in the signal path, codes 0x00 and 0xFF, -20 and 80 C (V) | at least 0.1 (own row) | 0.179 | 0.165 | 0.145 (least) |
+| largest VCE over 3.0 to 3.6 V (V) | at most 1.2 (own row) | | 0.75 (worst) | |
+| resolution at 32 conversions, model (K rms) | at most 0.2 (stretch 0.15) | 0.127 (worst) | 0.123 | |
+| resolution gain, one over 32 conversions, model | at least 4 | 5.44 (least) | | |
+| white noise per decision, worst of -20/27/80 C (LSB) | 0.9 to 2.2 (own rows) | | 1.51 (least) | 1.92 (greatest) |
 | noise below 7.8 kHz, worst of -20/27/80 C (LSB) | at most 0.12 (own row) | | 0.088 (worst) | |
-| model against transistors, -20/27/80 C (LSB) | at most 1 | | 1 (worst) | |
+| model against transistors, -20/27/80 C (LSB) | at most 1 | | | 1 (worst) |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | routed logic: setup slack, hold slack (ns), route violations | at least 0, 0, at most 0 | 59.5, 0.178, 0 | | |
 
-A blank cell is a corner that is met and neither the worst nor the best. The spread rows hold with little to
-spare: 0.4 code at the cold end at slow and 0.7 code at the hot end at fast. The extracted core's current ratio
-is now the largest term of the untrimmed spread (6.6 codes, 1 sigma, against a budget of 5), ahead of the
-comparator (2.5 to 2.7) and dacref (2.2 to 2.6), as the design review's spread by source shows. signoff/pending
-was empty at that commit; it now lists the CI time while it is above 30 min (below).
+A blank cell is a corner that is met and neither the worst nor the best. Every row of the specification is met
+but the core's start-up, and three rows of our own are not; signoff/pending lists them with their figures, so the
+verdict is SIGNOFF OPEN:
+- The core's current settles 31.6 to 33.9 us after a 1 us ramp, against 20 us. The pole of pg2, the gate of 96
+  mirror units, recovers from the kick's sixfold overshoot with a time constant near 5.4 us. A core at twice the
+  collector current with half the output units and a longer kick settled within 13.6 us on the extracted
+  layout, but ngspice then lost operating points of the extracted core in the headroom and trim decks, so it is
+  not in the circuit yet (design-failure note "bipolar_core: start-up settles 31 to 34 us after the ramp").
+- The loop margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast. Larger loop
+  capacitors (CD1 34 um, CD3 20 um) gave 60.7 deg or more at every corner, but two trim seeds then stopped on
+  "timestep too small" in the threshold search's transient, so they are not in the circuit (design-failure
+  note "bipolar_core: loop margin below 55 degrees with the real loads").
+- The hot end of the untrimmed spread misses 255 by 1.7 codes at fast. The headroom changes added devices, which
+  drew part of each seed's mismatch anew; the room between the two spread rows was 1.1 codes and is now about
+  0.6 (design-failure note "Untrimmed spread: the hot end past 255 after the headroom changes"). The design for
+  4 codes of room comes next.
 
-The settling row comes from a later run, after the bench was clocked as in a conversion: `signoff sim
-signoff/tustempsar.toml settling --corner slow|tt|fast --samples 0 -j 1` on the deck of commit 8842d5f, extracted
-core and schematic for the other blocks, about 3 min a corner on one thread. The worst step is 0x80 to 0xC0 at
-every corner, and the fast figure is twice the 0.076 LSB that the unclocked bench read there.
+The start-up and loop benches load the core with the comparator's input in reset, interface_mirrors with the DAC
+behind it and the bias pins of both. The settling bench clocks phi at 5 MHz through its level shifter and reads
+I_B where phi rises in the first cycle after each step (0x7F to 0x80, 0x80 to 0x40, 0x40 to 0x80, 0x80 to 0xC0)
+against the fifth cycle of the same code. The headroom bench reads the PSP model's Vds - Vdsat of the core's
+outputs, interface_mirrors, the DAC's cells and cascodes and the comparator's input cascodes from operating points
+with nominal devices. For it the comparator's lift resistor went from 580 to 890 kOhm, the DAC's reference
+cascodes from 2u x 2u to 8u x 1u, and one MSB unit now always feeds the DAC's dump (design review D6 to D8).
 
-Since that run the trim deck reads the DAC's weights in two DC sweeps instead of ten, and its threshold search
-takes fewer and cheaper comparisons (doc/failures/trim-bench-time.md). In `signoff sim signoff/tustempsar.toml
-trim --corner slow,fast,tt --samples 20 -j 8` at commit e017777 its 60 runs took 100 to 174 s each (mean 139 s,
-eight at a time on 8 cores) against about 250 s, every seed found its thresholds, the spread rows read as above
-(0.44 at slow, 254.3 at fast) and the worst trimmed error was 0.79 C (slow, seed 14). The agreement bench's model
-now decides at the comparator threshold that the trim deck's search finds at the same corner. In `signoff sim
-signoff/tustempsar.toml agreement --corner slow,fast,tt --samples 0` on the benches of commit e017777 the model
-and the transistors gave the same codes at slow and one code apart at 80 C at tt and fast, where the full scale
-that the convert deck reads in its transient is 0.14 to 0.16 % below the DC sweep's that the model takes (0.3
-LSB at code 228); the row's limit is 1 LSB.
+No figure rests on ngspice's transient fallback. The benches fail a run whose operating point came from it
+(design-failure note "Signal path: operating points lost after the headroom changes").
 
-A clean-clone run of .ci/run at commit 5bece57 (ci-clean, an empty HOME, 8 cores) ended green in 32 min,
-rounded up to the minute: signoff/core.toml and signoff/tustempsar.toml both SIGNOFF PASS, with 1569 s for the
-specification rows of tustempsar and 262 s for its planted faults. That is still above the 30 min aimed at,
-and signoff/pending lists it.
+The trim deck reads the DAC's weights in two DC sweeps, and its threshold search takes few and cheap
+comparisons (design-failure note on the trim bench's time). In `signoff sim signoff/tustempsar.toml trim --corner
+slow,fast,tt --samples 20 -j 8` at commit e017777, before the headroom changes, its 60 runs took 100 to 174 s
+each (mean 139 s, eight at a time on 8 cores). The agreement bench's model decides at the comparator threshold
+that the trim deck's search finds at the same corner. The model and the transistors give the same codes at slow
+and one code apart at 80 C at tt and fast, where the full scale that the convert deck reads in its transient is
+0.14 to 0.16 % below the DC sweep's that the model takes (0.3 LSB at code 228); the row's limit is 1 LSB.
+
+A clean-clone run of .ci/run at commit 5cfd0fe (ci-clean, an empty HOME, 8 cores) ended green in 46 min:
+signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 29 rows passed in 2348 s, the
+other two the pending rows above, and all three planted faults caught in 351 s. That is further above the 30 min
+aimed at, because the clocked settling bench and the start-up bench with its real loads take longer than the
+benches they replace, and signoff/pending lists it.
 
 ## Use
 

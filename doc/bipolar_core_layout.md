@@ -56,13 +56,14 @@ runs named below).
 | working npn13G2 instances (Q1 + Q2 + Q3) | | 8 + 64 + 4 | | tests/test_core_layout.py |
 | supply shift over 3.0 to 3.6 V, 27 C (C) | 0.0013 | 0.0017 | 0.0032 | `signoff sim signoff/core.toml supply` (core alone, mirror inputs as bench load) |
 | loop phase margin, least of the PTAT and CTAT loops (deg) | 56.1 | 54.6 | 49.7 | `signoff run signoff/tustempsar.toml`, commit a94e304 |
-| start-up, worst of 1 us and 100 us ramps (us) | 13.6 | 14.8 | 14.5 | `signoff run signoff/tustempsar.toml`, commit a94e304 |
+| start-up, worst of 1 us and 100 us ramps, against its own final value (us) | 33.9 | 32.5 | 31.6 | `signoff sim signoff/tustempsar.toml startup`, core of commit 5cfd0fe |
 | wiring on pg2 / base / c2 (fF) | | 747 / 206 / 194 | | the extracted netlist |
 
 Both benches load the core with what it drives in the converter: the comparator's input in reset,
 interface_mirrors with the DAC behind it, and the bias pins of both. The loop capacitors are CD1 28 x 28 um and
 CD3 14 x 14 um. The margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast
-(design-failure note on the loop margin with the real loads), and the start-up keeps 0.2 us of room against
-the 15 us we design to at tt, its worst corner. The extracted npn13G2 instances lose the schematic's `selft=0`,
+(design-failure note on the loop margin with the real loads). The start-up misses the specification's 20 us at
+every corner: the pole of pg2, the gate of 96 mirror units and 0.75 pF of wiring, settles the core's current
+with a time constant near 5.4 us (design-failure note on the start-up's slow pole). The extracted npn13G2 instances lose the schematic's `selft=0`,
 so every deck that holds the extracted core switches self-heating off with `alterparam` before its first
 analysis.

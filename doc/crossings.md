@@ -32,6 +32,10 @@ mismatch (4.4 min on 8 cores).
 | trimmed error, one nominal sample (C) | 0.58 | 0.55 | 0.58 | 0.60 |
 | codes at -20 / 80 C, trim bench | 27 / 225 | 30 / 232 | 31 / 232 | 26 / 224 |
 
+The start-up row of that run settled each core against a second, force-started core with the same slow tail.
+Against its own final value the core takes over 30 us at the sign-off corners (design-failure note on the
+start-up's slow pole); the row was not run again at the crossings.
+
 The settling residue missed its limit at ff MOS with wcs passives in that run (0.216 LSB 95 ns after the 0x80
 to 0x40 step), when mirror B still sat between the DAC and the comparator. With the DAC driving the comparator's
 input cascode directly, the settling bench was run again at the four crossings (`signoff sim

@@ -69,13 +69,15 @@ search in the same run, against the ideal code, and the error left after the 0/6
 | forced-code decision step at the ideal code -2 and +2 | 1 | 1 | 1 | |
 
 These are whole-circuit transistor figures (the core extracted, the other analog blocks schematic, the logic's
-gate netlist co-simulated in Icarus) of the CI run named in the README's results table. The corners are slow
+gate netlist co-simulated in Icarus) of the CI run of commit 2355fa6, before the headroom changes; the run of
+commit a94e304 in the README's results table gives codes within one of these. The corners are slow
 (ss, 3.0 V, -20 C), tt (3.3 V, 27 C) and fast (ff, 3.6 V, 80 C).
 
 The DAC settles within the half-cycle of reset before each decision. With phi clocked at 5 MHz, I_B where phi
-rises in the first cycle after a 64 LSB step or the 0x7F to 0x80 step lies within 0.079, 0.069 and 0.154 LSB of
-its settled value at slow, tt and fast, against 0.2 LSB allowed (one LSB is 3.03, 3.32 and 3.67 nA). These come
-from the settling bench on the deck of commit 8842d5f, extracted core and schematic for the other blocks.
+rises in the first cycle after a 64 LSB step or the 0x7F to 0x80 step lies within 0.068 LSB of its settled value
+at the worst corner (slow), against 0.2 LSB allowed (one LSB is 3.03, 3.32 and 3.67 nA at slow, tt and fast).
+This comes from the settling bench in the sign-off run of commit a94e304, extracted core and schematic for the
+other blocks.
 
 ## Trim
 
