@@ -56,7 +56,7 @@ typ: logic
 	@$(PYTHON) benches/measure.py table build/typ
 
 corners: logic
-	$(SIGNOFF) sim $(CONFIG) convert testmode settling trim supply startup loop --corner tt,slow,fast --samples 0 --out build/corners
+	$(SIGNOFF) sim $(CONFIG) convert testmode settling trim supply startup loop headroom powerup --corner tt,slow,fast --samples 0 --out build/corners
 
 crossings: logic $(CORE_GDS)
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings

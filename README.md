@@ -5,7 +5,8 @@ makes a PTAT current and a reference current, and a current-mode SAR compares th
 8-bit current DAC. It gives an 8-bit code every 2 us from a 5 MHz clock. Thermal noise at the comparator dithers
 the last decisions, so the mean of 32 codes, taken off-chip in 64 us, resolves far below one code. 256 codes span
 127 K (0.5 K a code, code 0 near -32 C). The analog rail is 3.0 to 3.6 V, the logic rail 1.2 V, and the range
--20 to 80 C.
+-20 to 80 C. Codes are valid from 200 us after avdd and dvdd reach their range; before that the DAC's LSB half is
+still settling, and I_B lies more than 0.5 LSB from its final value (power-up bench, in the results below).
 
 ```
           avdd 3.3 V                                                       dvdd 1.2 V
@@ -27,8 +28,9 @@ The table's figures come from `signoff run signoff/tustempsar.toml` of commit a9
 and the trim and spread rows from `signoff sim signoff/tustempsar.toml trim --corner slow,fast,tt --samples 20`
 on the same circuit with the trim deck of commit 5cfd0fe, which steps gmin by a factor of 3. The start-up rows
 come from the start-up bench of this commit, which settles each core against its own final value, on the same
-circuit (`signoff sim signoff/tustempsar.toml startup --corner tt` and `--corner slow,fast`). The circuit has
-not changed since a94e304. The core is the extracted netlist of its layout in every bench that holds it, the other
+circuit (`signoff sim signoff/tustempsar.toml startup --corner tt` and `--corner slow,fast`), and the power-up wait from
+`signoff sim signoff/tustempsar.toml powerup --corner tt,slow,fast` on the circuit of commit 98dab2a. The circuit
+has not changed since a94e304. The core is the extracted netlist of its layout in every bench that holds it, the other
 analog blocks are schematics, the logic's gate netlist runs in Icarus in the whole-circuit benches, and the
 resolution rows come from the model with noise estimated from `.noise`. The corners are tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 80 C).
@@ -46,6 +48,7 @@ resolution rows come from the model with noise estimated from `.noise`. The corn
 | supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 (worst) |
 | core start-up after 1 us and 100 us ramps, real loads, against its own final value (us) | at most 20; 15 (own row) | **32.5, missed** | **33.9, missed** (worst) | **31.6, missed** |
 | core's final I_PTAT against a force-started core (%) | at most 1 (own row) | 0.00004 | 0.00007 | 0.00003 |
+| wait after both rails ramp from zero until I_B at code 0xE8 stays within 0.5 LSB (us) | at most 200 (own row) | 152.0 | 173.4 (worst) | 132.2 |
 | core loop phase margin, real loads (deg) | at least 45; 55 (own row) | **54.6, missed** | 56.1 | **49.7, missed** |
 | settling residue where phi rises after a SAR step, clocked (LSB) | at most 0.2 (own row) | | 0.068 (worst) | |
 | least Vds - Vdsat in the signal path, codes 0x00 and 0xFF, -20 and 80 C (V) | at least 0.1 (own row) | 0.179 | 0.165 | 0.145 (least) |
