@@ -109,17 +109,14 @@ foreach bit 7 6 5 4 3 2 1 0
   alter vtrial$bit dc=0
 end
 op
-let ib_00 = xcomparator:b#branch
 foreach bit 7 6 5 4 3 2 1 0
   alter vtrial$bit dc=$&logic_v
 end
 op
-let ib_ff = op2.xcomparator:b#branch
 foreach bit 4 2 1 0
   alter vtrial$bit dc=0
 end
 op
-let ib_e8 = op3.xcomparator:b#branch
 let lsb = (op2.xcomparator:b#branch - op1.xcomparator:b#branch)/255
 
 * POWER-UP FROM ZERO

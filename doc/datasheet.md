@@ -45,10 +45,10 @@ overdrive. A PMOS latch, two buffers and an SR latch follow.
 
 Codes are valid from 200 us after avdd and dvdd reach their range; before that the DAC's LSB half is still
 settling. The split stage drives the gate of the LSB half's unit sources with only 4 LSB of current, so after
-power-up that gate slews for well over 100 us, while the core has settled within about 34 us; trials with lower
-bits set see too little DAC current until then, so codes read high. The power-up bench ramps
+power-up I_B takes well over 100 us to reach its operating point. The power-up bench ramps
 both rails from zero in 1 us with no initial condition, holds code 0xE8 (units of both DAC halves on) with the
-comparator in reset, and reads when I_B stays within 0.5 LSB of its operating point: 152.0 / 173.4 /
+comparator in reset, and reads when I_B stays within 0.5 LSB of its operating point (the size of the error, not
+its sign): 152.0 / 173.4 /
 132.2 us after the ramp at tt / slow / fast (`signoff sim signoff/tustempsar.toml powerup --corner
 tt,slow,fast` on the circuit of commit 98dab2a, extracted core and schematic for the other blocks). The row
 powerup_wait holds the worst of them within the 200 us stated here.
