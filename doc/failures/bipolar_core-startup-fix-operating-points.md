@@ -34,7 +34,12 @@ In the dump of a lost point (tt seed 7, extracted core with the fix) every node 
 stopped on "timestep too small" in Q1 or a dummy HBT of the core. On four failing seeds of the schematic core with
 the fix, 1000 iterations a step (itl1, itl6), gmin at its default, the deck without noinit, or abstol 1e-13 and
 vntol 1e-5 lost the same four points; without the 1 TOhm shunt the steps solved one, the transient fallback two,
-and one was lost. In earlier runs gmin steps by 2 or 5 solved tt seed 13 of the extracted core with the fix.
+and one was lost. In earlier runs gmin steps by 2 or 5 solved tt seed 13 of the extracted core with the fix. On
+the same four seeds an operating point at 27 C was found by the gmin steps, an operating point at -20 C right
+after it (no reset) was lost again, and a DC sweep of the temperature from 27 C down to -20 C reached -20 C on
+each (pg2 2.00 V), so the point exists and a path in temperature finds it. The sweep leaves nothing to the next
+analysis: an operating point at -20 C and code 0 right after it was lost again on all four seeds, as each
+operating point starts afresh.
 
 ## Cause
 Open. The runs tie the lost points to the ptat output's mirror units drawn 21 in place of 42 (Pptat_ic 16,
@@ -45,5 +50,6 @@ circuit's, with that output alone halved its current halves, and both lose point
 
 ## Next
 The fix needs operating points that hold for all 60 trim seeds and every deck before it can go in: either a way to
-the operating point that does not hang on the gmin steps' path, or that output drawn so that the points hold.
-
+the operating point that does not hang on the gmin steps' path, such as the sweep in temperature from 27 C with
+its solution written out (ngspice's wric) and given to the transients as their initial condition, or that output
+drawn so that the points hold.
