@@ -66,11 +66,11 @@ but the core's start-up, and three rows of our own are not; signoff/pending list
 verdict is SIGNOFF OPEN:
 - The core's current settles 31.6 to 33.9 us after a 1 us ramp, against 20 us. The pole of pg2, the gate of 96
   mirror units, recovers from the kick's sixfold overshoot with a time constant near 5.4 us. A core at twice the
-  collector current with half the output units and a longer kick settled within 13.6 us on the extracted
-  layout, but ngspice then lost operating points at -20 C in 5 of 20 tt seeds, on the schematic as well; bare
-  op-only runs tie that to the ptat output at half its units, so it is not in the circuit yet (design-failure
-  notes "bipolar_core: start-up settles 31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses
-  operating points at -20 C").
+  collector current with half the output units, a longer kick and larger loop capacitors settled within 16.8 us
+  at every corner on the extracted layout, and benches that reach each operating point by a path in temperature
+  found the signal path's points with it, but its ptat output's cascode kept only 0.084 V above saturation at
+  slow, against our 0.1 V, so it is not in the circuit yet (design-failure notes "bipolar_core: start-up settles
+  31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses operating points at -20 C").
 - The loop margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast. Larger loop
   capacitors (CD1 34 um, CD3 20 um) gave 60.7 deg or more at every corner, but two trim seeds then stopped on
   "timestep too small" in the threshold search's transient, so they are not in the circuit (design-failure
