@@ -43,12 +43,17 @@ xshift2 avdd dvdd vss trial_2 d2 db2 level_shifter
 xshift1 avdd dvdd vss trial_1 d1 db1 level_shifter
 xshift0 avdd dvdd vss trial_0 d0 db0 level_shifter
 
-.options method=gear rshunt=1e12 gmin=1e-11
+.options method=gear rshunt=1e12 gmin=1e-11 gminfactor=3
 
 .control
 set num_threads=1
 
 * The extracted core's HBTs come without the schematic's selft=0; it is set here as in the whole-circuit decks.
+* Each operating point is the last point of a DC sweep of the temperature in 20 steps from 27 C, so that it
+* follows the circuit's own path from the point that the gmin steps find at room temperature; the margins are
+* read from the devices' state at that last point. The sweep's end lies half a step beyond the temperature, as
+* ngspice's rounding drops a last point that lands on the end (27 to -20 C stopped at -17.65 C). Gmin steps by a
+* factor of 3, as in the trim deck.
 alterparam npn13g2 selft=0
 reset
 
@@ -60,7 +65,9 @@ foreach code 0 255
 
   foreach temperature -20 80
     option temp=$temperature
-    op
+    let step = ($temperature - 27)/20
+    let end = $temperature + step/2
+    dc temp 27 $&end $&step
 
 * MARGINS
 

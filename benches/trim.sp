@@ -168,31 +168,44 @@ end
 
 * THRESHOLD SEARCH
 * At each search temperature the DAC holds the code just below the ideal code, and the search current into
-* the comparator's B input sets I_B - I_A for each comparison of one transient. The run stops before each fall
-* of phi, reads the decision and moves the search current for the next comparison. The search works in the
-* measured I_B - I_A, read at the comparator's ports in reset 2 ns before phi rises: each comparison also
-* shows how far the measured difference lay from the aimed one (the DC estimate of the B input's voltage is
-* off by up to a quarter LSB), and the next aim takes that out. It steps out from its start, doubling the
-* step, until the decision changes, then bisects to 1/8 LSB; the threshold is the mean of the two closest
-* opposite decisions. The cold search starts at the designed +0.5 LSB with a 1 LSB step, because the seeds'
-* thresholds spread 2.4 LSB (1 sigma) around 0; the hot one starts at the cold threshold with a 1/4 LSB step,
-* because a seed's threshold moves by at most 1.09 LSB from -20 to 80 C (60 seeds of the three corners,
-* run at commit e017777). Against a 1/4 LSB step at both, the cold search of a seed 2 LSB away takes 7
-* comparisons instead of 9.
+* the comparator's B input sets I_B - I_A for each comparison. Each comparison is a transient of its own from
+* the operating point, with phi rising at 20 ns: it reads I_A and I_B at the comparator's ports in reset 2 ns
+* before phi rises, and the decision just before phi falls. One transient stopped before each fall of phi and
+* resumed with the next search current stalled on "timestep too small" in the Q2 array at the first step after
+* a resume for some seeds (design-failure note on the start-up fix's operating points). The search works in
+* the measured I_B - I_A: each comparison also shows how far the measured difference lay from the aimed one
+* (the DC estimate of the B input's voltage is off by up to a quarter LSB), and the next aim takes that out.
+* It steps out from its start, doubling the step, until the decision changes, then bisects to 1/8 LSB; the
+* threshold is the mean of the two closest opposite decisions. The cold search starts at the designed +0.5
+* LSB with a 1 LSB step, because the seeds' thresholds spread 2.4 LSB (1 sigma) around 0; the hot one starts
+* at the cold threshold with a 1/4 LSB step, because a seed's threshold moves by at most 1.09 LSB from -20 to
+* 80 C (60 seeds of the three corners, run at commit e017777). Against a 1/4 LSB step at both, the cold
+* search of a seed 2 LSB away takes 7 comparisons instead of 9.
 * The search runs at reltol=3e-4 with trtol=1, and KLU solves the matrix in every analysis, as in the convert
 * deck. With the default trtol, 18 of 20 seeds at slow stopped on "timestep too small" in the core's HBTs a few
 * ns after an edge of phi or phi2; trtol=1 carries them. At reltol=1e-3, 6 of 60 seeds still stopped there and
 * the thresholds of tt seed 5 and fast seed 4 moved by 0.25 and 0.17 LSB against reltol=1e-4; at 3e-4 they
 * moved by less than 0.001 LSB and the two runs took 172 and 208 s instead of 211 and 252 s.
-alterparam search_ohm = $&search_r
+* The hot search loads circuit_80.cir, the same circuit with the core's node voltages at the end of a
+* temperature sweep to 80 C as nodesets (benches/two_pass.py writes it): from the -20 C nodesets, one seed
+* at slow lost its 80 C operating points.
 setplot const
+let ia = 0
+let ib = 0
+let decided = 0
 let place = 0
 while place < 2
   setplot const
-  let temperature = const.search_temperatures[place]
+  destroy all
+  let temperature = search_temperatures[place]
+  if place = 1
+    source circuit_80.cir
+    alterparam npn13g2 selft=0
+  end
+  alterparam search_ohm = $&search_r
 
-  let lsb = (const.search_ib255[place] - const.search_ib0[place])/255
-  let ideal = (const.search_ia[place] - const.search_ib0[place])/lsb
+  let lsb = (search_ib255[place] - search_ib0[place])/255
+  let ideal = (search_ia[place] - search_ib0[place])/lsb
   let code = floor(ideal)
   if code < 0
     let code = 0
@@ -200,34 +213,34 @@ while place < 2
   if code > 255
     let code = 255
   end
-  let vdac = const.search_vdac0[place] + (const.search_vdac255[place] - const.search_vdac0[place])*code/255
+  let vdac = search_vdac0[place] + (search_vdac255[place] - search_vdac0[place])*code/255
   reset
   option temp=$&temperature
   option reltol=3e-4 trtol=1
   alter vmode dc = 1
   alter vcode dc = $&code
 
-  let target = const.start
+  let target = start
   let aim = target
   let stride = 1 - 0.75*place
   let found_low = 0
   let found_high = 0
   let low = 0
   let high = 0
-  let level = vdac + (aim + ideal - code)*lsb*search_r
-  alter vsearch dc = $&level
-  let rise = 20n
-  let stop_at = rise + 97n
-  stop when time > $&stop_at
-  tran 0.5n 4.2u 0 1n
   let comparisons = 0
   let searching = 1
   while searching > 0
-    let before = time lt (rise - 2n)
+    let level = vdac + (aim + ideal - code)*lsb*search_r
+    alter vsearch dc = $&level
+    tran 0.5n 117n 0 1n
+    let before = time lt 18n
     let index = mean(before)*length(before) - 1
-    let ia = xcomparator:a#branch[index]
-    let ib = xcomparator:b#branch[index]
-    let decided = v(comparison)[length(time) - 1]
+    let const.ia[0] = xcomparator:a#branch[index]
+    let const.ib[0] = xcomparator:b#branch[index]
+    let const.decided[0] = v(comparison)[length(time) - 1]
+    setplot const
+    destroy all
+
     let difference = (ib - ia)/lsb
     if decided > logic_v/2
       if found_low = 0 | difference > low
@@ -259,28 +272,16 @@ while place < 2
     if comparisons > 19
       let searching = 0
     end
-
-    if searching > 0
-      let aim = target - miss
-      let level = vdac + (aim + ideal - code)*lsb*search_r
-      alter vsearch dc = $&level
-      let rise = rise + 200n
-      let stop_at = rise + 97n
-      delete all
-      stop when time > $&stop_at
-      resume
-    end
+    let aim = target - miss
   end
-  delete all
   if found_low * found_high > 0
     let threshold = (low + high)/2
     echo "trimthreshold $&temperature threshold_lsb $&threshold"
     echo "trimthreshold $&temperature comparisons $&comparisons"
-    let const.start = threshold
+    let start = threshold
   else
     echo "threshold search at $&temperature C found no change of decision"
   end
-  destroy all
   let place = place + 1
 end
 .endc

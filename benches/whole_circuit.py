@@ -63,10 +63,18 @@ def link_cosim_binaries(lines, folder):
     return [COSIM_BINARY.sub(linked, line) if "d_cosim" in line.lower() else line for line in lines]
 
 
-def write_deck(deck, params, path):
+def write_deck(deck, params, path, extra=()):
+    """The deck with the kit's header, the netlist and params after its title line, and the extra lines
+    before its .control line."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = link_cosim_binaries(project_lines(os.path.join(ROOT, deck)), os.path.dirname(os.path.abspath(path)))
+    if extra:
+        words = [line.strip().lower() for line in lines]
+        if ".control" not in words:
+            raise measure.MeasureError(f"{deck} has no .control line for its nodesets")
+        at = words.index(".control")
+        lines = lines[:at] + list(extra) + lines[at:]
     text = [lines[0], f".include {header}", f".include {netlist}"]
     text += [f".param {name}={value}" for name, value in params.items()]
     text += lines[1:]
@@ -133,14 +141,14 @@ def run_deck(name, deck, params, folder):
 
 
 def run_decks(runs, folder):
-    """Run each (name, deck, params) side by side and return their stdout by name.
+    """Run each (name, deck, params[, extra lines]) side by side and return their stdout by name.
 
     Every run is waited for, and any that failed stops the bench with the reasons of all that failed.
     """
     paths = []
-    for name, deck, params in runs:
+    for name, deck, params, *extra in runs:
         deck_path = os.path.join(folder, name + ".sp")
-        write_deck(deck, params, deck_path)
+        write_deck(deck, params, deck_path, *extra)
         paths.append((name, deck_path))
     results = run_side_by_side(paths, folder)
     failures = [f"{name}: {failure}" for (name, _), (_, failure) in zip(paths, results) if failure]
@@ -181,13 +189,25 @@ def convert(folder):
 # AGREEMENT
 # The model runs with its noise off on the transfer of a DC sweep of the same corner, and decides at the
 # comparator's threshold that the trim deck's search finds at the same corner: at -20 and 80 C, and linear
-# between them at 27 C, as the trim figures take it. The sweep, the search and the three conversions of the
-# transistors run side by side.
+# between them at 27 C, as the trim figures take it. The search starts from the trim bench's paths in
+# temperature (benches/two_pass.py); then the sweep, the search and the three conversions of the transistors
+# run side by side.
+
+def threshold_nodesets(folder):
+    import two_pass
+
+    try:
+        title, circuit, _ = two_pass.split_deck("\n".join(project_lines(os.path.join(ROOT, "benches/trim.sp"))))
+        return two_pass.prepare(title, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], circuit,
+                                -20.0, folder, also=(80.0,))
+    except two_pass.PassError as error:
+        raise measure.MeasureError(f"threshold search: {error}") from None
+
 
 def agreement(folder):
     import characterise
 
-    runs = [("sweep", "benches/sweep.sp", {}), ("threshold", "benches/trim.sp", {})]
+    runs = [("sweep", "benches/sweep.sp", {}), ("threshold", "benches/trim.sp", {}, threshold_nodesets(folder))]
     runs += [(f"convert_{temperature}", "benches/convert.sp", {"temperature": temperature})
              for temperature in TEMPERATURES]
     texts = run_decks(runs, folder)

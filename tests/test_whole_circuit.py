@@ -61,6 +61,13 @@ def test_a_clean_run_returns_its_log(tmp_path, monkeypatch):
     assert deck[1:4] == [".include header.spice", ".include cells.spice", ".param temperature=-20"]
 
 
+def test_extra_lines_go_before_the_control_section(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "trimthreshold -20 threshold_lsb 0.3")
+    whole_circuit.run_decks([("threshold", "benches/trim.sp", {}, [".nodeset v(xcore.pg2)=2.0"])], str(tmp_path))
+    deck = (tmp_path / "threshold.sp").read_text().splitlines()
+    assert deck[deck.index(".control") - 1] == ".nodeset v(xcore.pg2)=2.0"
+
+
 def test_a_note_on_stderr_stays_out_of_an_echoed_line(tmp_path, monkeypatch):
     # the note arrives while the echoed line is half written
     note = "printf 'sweep 27 i_a '; echo 'Note: Starting dynamic gmin stepping' >&2; printf '1.23e-06\\n'"
@@ -150,10 +157,11 @@ def stand_in(monkeypatch, run):
     asked = []
 
     def run_decks(runs, folder):
-        asked.append([name for name, _, _ in runs])
-        return {name: run(name, deck, params, folder) for name, deck, params in runs}
+        asked.append([name for name, *_ in runs])
+        return {name: run(name, deck, params, folder) for name, deck, params, *_ in runs}
 
     monkeypatch.setattr(whole_circuit, "run_decks", run_decks)
+    monkeypatch.setattr(whole_circuit, "threshold_nodesets", lambda folder: [".nodeset v(xcore.pg2)=2.0"])
     return asked
 
 def test_convert_keys_each_run_by_its_temperature(tmp_path, monkeypatch):

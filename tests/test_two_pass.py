@@ -1,0 +1,88 @@
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import two_pass  # noqa: E402
+
+DECK = """* divider
+vsupply top 0 1
+rtop top middle 1k tc1=0.01
+xcore middle 0 low
+xq top middle 0 0 npn13g2
+.subckt low a b
+rupper a inner 500
+rlower inner b 500
+.ends
+.subckt npn13g2 c b e s selft=1
+rleak c e 1e12
+.ends
+.control
+op
+echo "middle = $&v(middle)"
+.endc
+.end
+"""
+
+
+def test_a_deck_splits_into_circuit_and_control():
+    title, circuit, control = two_pass.split_deck(DECK)
+    assert title == "* divider"
+    assert circuit[0] == "vsupply top 0 1" and circuit[-1] == ".ends"
+    assert control[0] == ".control" and control[-1] == ".endc"
+
+
+def test_a_deck_without_control_fails():
+    with pytest.raises(two_pass.PassError):
+        two_pass.split_deck("* title\nr1 a 0 1k\n.end\n")
+
+
+def test_the_sweep_ends_half_a_step_past_its_temperature():
+    control = two_pass.path_control(27.0, -20.0)
+    assert "dc temp 27 -21.175 -2.35" in control
+    assert control[-2] == "wrnodev nodes.txt"
+    assert "op" in two_pass.path_control(27.0, 27.0)
+
+
+def test_nodesets_come_from_the_written_voltages(tmp_path):
+    written = tmp_path / "nodes.txt"
+    written.write_text("* Intermediate Transient Solution\n.ic v(avdd) = 3.3\n.ic v(xcore.pg2) = 2.01\n")
+    assert two_pass.nodesets(str(written)) == [".nodeset v(avdd)=3.3", ".nodeset v(xcore.pg2)=2.01"]
+    assert two_pass.nodesets(str(written), "v(xcore.") == [".nodeset v(xcore.pg2)=2.01"]
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".ic v(a) = nan-ish\n"])
+def test_no_or_unreadable_voltages_fail(tmp_path, text):
+    written = tmp_path / "nodes.txt"
+    written.write_text(text)
+    with pytest.raises(two_pass.PassError):
+        two_pass.nodesets(str(written))
+
+
+def test_a_usage_error_fails():
+    with pytest.raises(two_pass.PassError):
+        two_pass.main(["two_pass.py", "benches/trim.sp"])
+    with pytest.raises(two_pass.PassError):
+        two_pass.main(["two_pass.py", "benches/trim.sp", "-20", "trim", "--also"])
+    with pytest.raises(two_pass.PassError):
+        two_pass.main(["two_pass.py", "benches/trim.sp", "-20", "noise"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed; .ci/run fails without it")
+def test_a_path_reaches_its_temperature_and_writes_every_node(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    title, circuit, _ = two_pass.split_deck(DECK)
+    found = two_pass.prepare(title, str(tmp_path / "header.spice"), str(tmp_path / "header.spice"), circuit,
+                             -20.0, str(tmp_path), also=(80.0,))
+    voltages = dict(line.split()[1].split("=") for line in found)
+    # rtop at -20 C is 1k * (1 - 0.47)
+    assert float(voltages["v(middle)"]) == pytest.approx(1 / 1.53, rel=1e-5)
+    assert "v(top)" in voltages
+    # the circuit at 80 C keeps the core's voltages alone
+    with open(tmp_path / "circuit_80.cir") as handle:
+        kept = [line for line in handle.read().splitlines() if line.startswith(".nodeset")]
+    assert [line.split("=")[0] for line in kept] == [".nodeset v(xcore.inner)"]
+    # rtop at 80 C is 1k * (1 + 0.53)
+    assert float(kept[0].split("=")[1]) == pytest.approx(0.5 / 2.53, rel=1e-5)
