@@ -52,6 +52,24 @@ def split_deck(text):
     return lines[0], circuit, lines[start:end + 1]
 
 
+def without_header_params(circuit, header):
+    """The circuit lines less the deck's own .param values of names that the header sets, as signoff does
+    for a deck (make trim sets trim_first and trim_second so)."""
+    with open(header) as handle:
+        named = {name.lower() for line in handle if line.lower().startswith(".param")
+                 for name in re.findall(r"(\w+)\s*=", line[6:])}
+    kept = []
+    for line in circuit:
+        if not line.lower().startswith(".param"):
+            kept.append(line)
+            continue
+        pairs = [pair for pair in re.findall(r"\w+\s*=\s*\S+", line[6:])
+                 if pair.split("=")[0].strip().lower() not in named]
+        if pairs:
+            kept.append(".param " + " ".join(pairs))
+    return kept
+
+
 def with_includes(title, header, netlist, body):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end"]) + "\n"
 
@@ -146,6 +164,7 @@ def run(deck_path, temperature, post=None, also=()):
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(os.path.join(ROOT, deck_path)) as handle:
         title, circuit, control = split_deck(handle.read())
+    circuit = without_header_params(circuit, header)
     found = prepare(title, header, netlist, circuit, temperature, folder, also)
 
     # stdout and stderr go to files of their own as the run goes, because a note on stderr can break into

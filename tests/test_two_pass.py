@@ -86,3 +86,11 @@ def test_a_path_reaches_its_temperature_and_writes_every_node(tmp_path):
     assert [line.split("=")[0] for line in kept] == [".nodeset v(xcore.inner)"]
     # rtop at 80 C is 1k * (1 + 0.53)
     assert float(kept[0].split("=")[1]) == pytest.approx(0.5 / 2.53, rel=1e-5)
+
+
+def test_the_header_sets_the_deck_parameters_it_names(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=3.3\n.param trim_first=10.0\n")
+    circuit = [".param trim_first=0 trim_second=60", ".param search_ohm=1e15", "r1 a 0 1k"]
+    assert two_pass.without_header_params(circuit, str(header)) == [
+        ".param trim_second=60", ".param search_ohm=1e15", "r1 a 0 1k"]

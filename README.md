@@ -85,11 +85,15 @@ behind it and the bias pins of both. The settling bench clocks phi at 5 MHz thro
 I_B where phi rises in the first cycle after each step (0x7F to 0x80, 0x80 to 0x40, 0x40 to 0x80, 0x80 to 0xC0)
 against the fifth cycle of the same code. The headroom bench reads the PSP model's Vds - Vdsat of the core's
 outputs, interface_mirrors, the DAC's cells and cascodes and the comparator's input cascodes from operating points
-with nominal devices. For it the comparator's lift resistor went from 580 to 890 kOhm, the DAC's reference
+with nominal devices, each the last point of a DC sweep of the temperature from 27 C. For it the comparator's lift resistor went from 580 to 890 kOhm, the DAC's reference
 cascodes from 2u x 2u to 8u x 1u, and one MSB unit now always feeds the DAC's dump (design review D6 to D8).
 
 No figure rests on ngspice's transient fallback. The benches fail a run whose operating point came from it
-(design-failure note "Signal path: operating points lost after the headroom changes").
+(design-failure note "Signal path: operating points lost after the headroom changes"). The trim bench runs in
+two passes (benches/two_pass.py): a DC sweep of the temperature in 20 steps from 27 C to -20 C, and to 80 C,
+writes the circuit's node voltages, and the deck then starts from them as nodesets, because gmin stepping from
+zero loses the -20 C point of some mismatch seeds where the sweep reaches it (design-failure note
+"bipolar_core: the start-up fix loses operating points at -20 C").
 
 The trim deck reads the DAC's weights in two DC sweeps, and its threshold search takes few and cheap
 comparisons (design-failure note on the trim bench's time). In `signoff sim signoff/tustempsar.toml trim --corner
