@@ -73,12 +73,33 @@ def run_deck(folder, text):
     return result
 
 
-def deck(template, text, header, netlist):
+def follower_alters(text):
     alters = []
     for instance, (gate, ends) in FOLLOWERS.items():
         for name in followers(text, gate, ends):
             alters.append(f"alter @n.{instance}.{name}.nsg13_hv_nmos[mult]=1e-9")
-    return splice(template, MARKER, alters, header, netlist)
+    return alters
+
+
+def deck(template, text, header, netlist, nodesets=()):
+    """The deck with the followers off and the nodesets before its .control line."""
+    lines = template.splitlines()
+    if nodesets:
+        at = [line.strip().lower() for line in lines].index(".control")
+        lines = lines[:at] + list(nodesets) + lines[at:]
+    return splice("\n".join(lines), MARKER, follower_alters(text), header, netlist)
+
+
+def path_nodesets(folder, template, text, header, netlist, temperature):
+    """Node voltages at the deck's temperature from a sweep of the same circuit, followers off, from 27 C."""
+    import two_pass
+
+    title, circuit, _ = two_pass.split_deck(template)
+    try:
+        return two_pass.path_nodesets(folder, title, header, netlist, circuit, temperature,
+                                      setup=follower_alters(text))
+    except two_pass.PassError as error:
+        raise DeckError(str(error)) from None
 
 
 def main():
@@ -89,7 +110,10 @@ def main():
         template = handle.read()
     with open(netlist) as handle:
         text = handle.read()
-    run = run_deck(folder, deck(template, text, header, netlist))
+    # At slow, gmin and source stepping from zero found no operating point of the two cores with the start-up
+    # fix, and neither did the transient fallback after them; a sweep of the temperature from 27 C does.
+    found = path_nodesets(folder, template, text, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+    run = run_deck(folder, deck(template, text, header, netlist, found))
     figures = [line.strip() for line in run.stdout.splitlines() if FIGURE.match(line)]
     if run.returncode != 0 or not any(line.startswith("phase_margin_deg") for line in figures):
         raise DeckError(f"ngspice gave no phase margin (exit {run.returncode}); see {folder}/run.log")

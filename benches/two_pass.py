@@ -74,10 +74,10 @@ def with_includes(title, header, netlist, body):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end"]) + "\n"
 
 
-def path_control(start, temperature):
-    """The pass-1 control section: the sweep from start, half a step past the end so that ngspice's rounding
-    keeps the last point, then every node voltage."""
-    lines = [".control", "alterparam npn13g2 selft=0", "reset"]
+def path_control(start, temperature, setup=()):
+    """The pass-1 control section: the deck's setup lines, the sweep from start, half a step past the end so
+    that ngspice's rounding keeps the last point, then every node voltage."""
+    lines = [".control", "alterparam npn13g2 selft=0", "reset"] + list(setup)
     if start == temperature:
         lines += [f"option temp={temperature:g}", "op"]
     else:
@@ -109,7 +109,7 @@ def nodesets(path, prefix=None):
 
 # PASS 1
 
-def run_path(folder, title, header, netlist, circuit, start, temperature):
+def run_path(folder, title, header, netlist, circuit, start, temperature, setup=()):
     """Nodeset lines of one sweep from start, or the reason it failed."""
     os.makedirs(folder, exist_ok=True)
     nodes = os.path.join(folder, NODES)
@@ -117,7 +117,7 @@ def run_path(folder, title, header, netlist, circuit, start, temperature):
         os.remove(nodes)
     deck = os.path.join(folder, "path.sp")
     with open(deck, "w") as handle:
-        handle.write(with_includes(title, header, netlist, circuit + path_control(start, temperature)))
+        handle.write(with_includes(title, header, netlist, circuit + path_control(start, temperature, setup)))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "path.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -133,12 +133,12 @@ def run_path(folder, title, header, netlist, circuit, start, temperature):
     return nodes, None
 
 
-def path_nodesets(folder, title, header, netlist, circuit, temperature, prefix=None):
+def path_nodesets(folder, title, header, netlist, circuit, temperature, prefix=None, setup=()):
     """Nodeset lines at temperature from the first start whose sweep runs through."""
     reasons = []
     for start in STARTS:
         place = os.path.join(folder, f"path_{temperature:g}_from_{start:g}")
-        nodes, reason = run_path(place, title, header, netlist, circuit, start, temperature)
+        nodes, reason = run_path(place, title, header, netlist, circuit, start, temperature, setup)
         if nodes:
             return nodesets(nodes, prefix)
         reasons.append(f"from {start:g} C: {reason} ({place}/path.log)")

@@ -59,3 +59,10 @@ def test_deck_puts_every_finger_off_below_the_marker():
 def test_deck_without_marker_fails():
     with pytest.raises(loop.DeckError):
         loop.deck("* title\n.control\nop\n.endc\n", EXTRACTED, "h", "n")
+
+
+def test_deck_puts_the_nodesets_before_the_control_section():
+    template = "* loop\nr1 a 0 1k\n.control\n* FOLLOWERS OFF\nop\n.endc\n.end\n"
+    text = loop.deck(template, SCHEMATIC, "header.spice", "cells.spice", [".nodeset v(xptat.pg2)=2.0"])
+    lines = text.splitlines()
+    assert lines[lines.index(".control") - 1] == ".nodeset v(xptat.pg2)=2.0"
