@@ -110,8 +110,9 @@ def main():
         template = handle.read()
     with open(netlist) as handle:
         text = handle.read()
-    # At slow, gmin and source stepping from zero found no operating point of the two cores with the start-up
-    # fix, and neither did the transient fallback after them; a sweep of the temperature from 27 C does.
+    # With the core at twice the collector current (design-failure note on the start-up fix's operating points),
+    # gmin and source stepping from zero and the transient fallback after them found no operating point of the
+    # two cores at slow, where a sweep of the temperature from 27 C did.
     found = path_nodesets(folder, template, text, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
     run = run_deck(folder, deck(template, text, header, netlist, found))
     figures = [line.strip() for line in run.stdout.splitlines() if FIGURE.match(line)]
