@@ -66,11 +66,12 @@ but the core's start-up, and three rows of our own are not; signoff/pending list
 verdict is SIGNOFF OPEN:
 - The core's current settles 31.6 to 33.9 us after a 1 us ramp, against 20 us. The pole of pg2, the gate of 96
   mirror units, recovers from the kick's sixfold overshoot with a time constant near 5.4 us. A core at twice the
-  collector current with half the output units, a longer kick and larger loop capacitors settled within 16.8 us
-  at every corner on the extracted layout, and benches that reach each operating point by a path in temperature
-  found the signal path's points with it, but its ptat output's cascode kept only 0.084 V above saturation at
-  slow, against our 0.1 V, so it is not in the circuit yet (design-failure notes "bipolar_core: start-up settles
-  31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses operating points at -20 C").
+  collector current with half the output units, a longer kick, larger loop capacitors and a wider PCB settled
+  within 11.8 / 16.6 / 12.1 us at tt / slow / fast on its extracted layout and kept 0.145 V of headroom, but
+  ngspice lost its operating points in the noise, headroom, power-up, testmode and trim benches at some corners
+  even where they start from a path in temperature, so it is not in the circuit yet (a `signoff run
+  signoff/tustempsar.toml` of that circuit, which did not land; design-failure notes "bipolar_core: start-up
+  settles 31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses operating points at -20 C").
 - The loop margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast. Larger loop
   capacitors (CD1 34 um, CD3 20 um) gave 60.7 deg or more at every corner, but two trim seeds then stopped on
   "timestep too small" in the threshold search's transient, so they are not in the circuit (design-failure
@@ -89,11 +90,12 @@ with nominal devices, each the last point of a DC sweep of the temperature from 
 cascodes from 2u x 2u to 8u x 1u, and one MSB unit now always feeds the DAC's dump (design review D6 to D8).
 
 No figure rests on ngspice's transient fallback. The benches fail a run whose operating point came from it
-(design-failure note "Signal path: operating points lost after the headroom changes"). The trim bench runs in
-two passes (benches/two_pass.py): a DC sweep of the temperature in 20 steps from 27 C to -20 C, and to 80 C,
-writes the circuit's node voltages, and the deck then starts from them as nodesets, because gmin stepping from
-zero loses the -20 C point of some mismatch seeds where the sweep reaches it (design-failure note
-"bipolar_core: the start-up fix loses operating points at -20 C").
+(design-failure note "Signal path: operating points lost after the headroom changes"). The trim and loop
+benches run in two passes (benches/two_pass.py): a DC sweep of the temperature in 20 steps from 27 C to the
+deck's temperature writes the circuit's node voltages, and the deck then starts from them as nodesets, because
+gmin stepping from zero lost the -20 C point of some mismatch seeds of the start-up fix where the sweep reached
+it (design-failure note "bipolar_core: the start-up fix loses operating points at -20 C"). The trim deck runs
+each comparison of its threshold search as a transient of its own.
 
 The trim deck reads the DAC's weights in two DC sweeps, and its threshold search takes few and cheap
 comparisons (design-failure note on the trim bench's time). In `signoff sim signoff/tustempsar.toml trim --corner

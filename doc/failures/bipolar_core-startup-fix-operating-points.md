@@ -3,10 +3,11 @@
 ## What failed
 The start-up fix of the design-failure note on the start-up's slow pole (collector current 0.76 uA, half as many
 output units, MK1 1u x 10u, CD1 34 um and CD3 20 um; drawn, LVS clean) is not in the circuit. ngspice lost the
-signal path's operating points with it: the headroom deck at tt, 80 C, code 0xFF fell back to the transient operating point, and the
-trim deck's first DC point at -20 C failed for tt seeds 7 and 13 and slow seed 4 (`signoff sim
-signoff/tustempsar.toml trim` and `headroom` on that core). With the points found, the trim deck's threshold
-search then stopped on "timestep too small" in 9 of its 60 runs.
+signal path's operating points with it: the headroom deck at tt, 80 C, code 0xFF fell back to the transient
+operating point, and the trim deck's first DC point at -20 C failed for tt seeds 7 and 13 and slow seed 4
+(`signoff sim signoff/tustempsar.toml trim` and `headroom` on that core). With the points found, the trim deck's
+threshold search then stopped on "timestep too small" in 9 of its 60 runs (a `signoff run
+signoff/tustempsar.toml` of the fix core with the earlier search; that commit did not land).
 
 ## What the runs showed
 Bare ngspice runs of op-only decks: the trim deck's circuit and options (KLU, gear, 1 TOhm shunt, gmin 1e-11, gmin
@@ -57,38 +58,62 @@ with the gmin steps' solution path as fragile as the design-failure note on the 
 found it. Why that output moves the path is not known. The stalls after a resume need nothing but the resume
 itself in the state of those runs, and why the Q2 array stops converging there is not known either.
 
-## Tried, not in the circuit yet
-- A deck run in two passes. Pass 1 is the deck's circuit with a DC sweep of the temperature in 20 steps from
-  27 C to the deck's temperature, and ngspice's `wrnodev` writes every node voltage at its end; where the gmin
-  steps lose the sweep's first point (2 of 60 trim seeds at 27 C), it starts again from 50 C. Pass 2 is the deck
-  as written, with those voltages as `.nodeset`, and its first operating point then solves by direct Newton. The
-  power-up deck cannot take them: its `uic` transient started from the nodesets and found no crossing of 0.5 LSB
-  at any corner.
-- The headroom deck with each operating point as the last point of a DC sweep of the temperature from 27 C. On
-  the core of the circuit it gave 0.17849 V at tt against 0.17850 V from its `op`, the same device setting it.
-  With the fix, at the crossings slow_cold_high and ss_passives_bcs, the sweep's first point needed gmin steps by
-  a factor of 3, as in the trim deck; with the default factor both runs passed 30 minutes.
-- The threshold search with each comparison a transient of its own from the operating point, which has no
-  resume. On tt seed 1 the thresholds moved from -0.2229 / -0.1721 to -0.2344 / -0.2234 LSB at -20 / 80 C, inside
-  the search's 1/8 LSB, and the trimmed error stayed 0.560 C. The 80 C comparisons lost their operating points
-  for slow seed 2 when they started from the -20 C nodesets, and ran through when the hot search loaded the circuit
-  again with the core's nodesets of a path to 80 C.
-- With these, `signoff run signoff/tustempsar.toml` of the circuit with the fix found the operating points of
-  the convert, testmode, loop, supply, settling (tt, slow), noise (slow, fast) and headroom benches, of the
-  agreement bench at fast, and of 59 of the 60 trim runs (slow seed 2, before the hot search loaded its own
-  nodesets). Its figures: start-up 12.56 us at tt (12.56 / 16.78 / 12.81 us at tt / slow / fast in an earlier
-  run of the same core), loop margin 58.2 / 60.0 / 56.2 deg at tt / slow / fast, settling residue 0.043 / 0.068
-  LSB at tt / slow, code error 0.58 LSB at worst, analog power 86.5 uW at tt, and the model against the
-  transistors 0 LSB at fast. The run was stopped before its power-up and fault benches ended.
+## In the benches
+- The trim deck runs in two passes (benches/two_pass.py). Pass 1 is the deck's circuit with a DC sweep of the
+  temperature in 20 steps from 27 C to the deck's temperature, and ngspice's `wrnodev` writes every node voltage
+  at its end; where the gmin steps lose the sweep's first point, it starts again from 50, 0 or 80 C. Pass 2 is
+  the deck as written, with those voltages as `.nodeset`. The power-up deck cannot take them: its `uic` transient
+  started from the nodesets and found no crossing of 0.5 LSB at any corner.
+- Each comparison of the threshold search is a transient of its own from the operating point, which has no
+  resume, and the hot search loads the circuit again with the core's voltages at the end of a path to 80 C,
+  because one slow seed of the fix core lost its 80 C points from the -20 C nodesets. On the circuit
+  (`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0`) the thresholds moved from -0.123 / -0.031
+  to -0.130 / -0.100 LSB at -20 / 80 C, inside the search's 1/8 LSB, the trimmed error stayed 0.106 C, and the
+  bench took 141 s instead of 170 s.
+- The headroom deck reads each operating point at the end of a DC sweep of the temperature from 27 C, half a
+  step past its end, because ngspice's rounding dropped the last point of a sweep that ends on it (27 to -20 C
+  stopped at -17.65 C). On the circuit it gave 0.178492 V on the core's least device at tt, -20 C against
+  0.178498 V from `op`. Gmin steps by a factor of 3, as in the trim deck.
+- The loop bench and the agreement bench's threshold search start from the nodesets of such a sweep of their
+  own circuits.
 
-## Why it is not in the circuit
-The same run's headroom bench found the ptat output's cascode at 0.084 V above saturation at slow (code 0xFF,
-80 C), against the 0.1 V of our headroom row, which the circuit meets with 0.165 V; at the crossing
-ss_passives_bcs (bcs passives and HBT, so more I_PTAT) the same cascode sat at -0.048 V, in triode. The
-outputs now run each mirror unit and each cascode unit at twice the current, so their saturation voltages grew by
-about 40 %, while the cascode gate pcg still leaves 0.6 to 1.1 V across the mirror units.
+## The fix core again, with PCB widened
+The fix left the ptat output's cascode 0.084 V above saturation at slow (code 0xFF, 80 C) and -0.048 V at the
+crossing ss_passives_bcs, against the 0.1 V of our headroom row, in a sign-off run of the fix core that did not
+land. The outputs run each mirror unit and each cascode unit at twice the current, so their saturation voltages
+grew by about 40 %. The cascode's margin is about pcg + |Vth| - V(ptat), and PCB, the diode that sets pcg from
+MY's current, sets the split between the units and the cascodes. The headroom bench on the schematic of the fix
+core (`signoff sim ... headroom --schematic`, least margin of the core, V):
+
+| PCB width | tt | slow | ss_passives_bcs | device at ss_passives_bcs |
+|---|---|---|---|---|
+| 0.5u (extracted) | | 0.084 | -0.048 | ptat output cascode |
+| 0.7u | 0.191 | 0.177 | 0.114 | ptat output cascode |
+| 0.75u | 0.173 | 0.160 | 0.144 | ptat output cascode |
+| 0.8u | 0.157 | no operating point at 27 C | 0.156 | ptat output unit on pg3 |
+
+With PCB 0.75u, redrawn (64,297 um2, LVS clean, `signoff run signoff/core.toml` SIGNOFF PASS), a `signoff run
+signoff/tustempsar.toml` of the fix core (not landed) gave: start-up 11.8 / 16.6 / 12.1 us at tt / slow / fast,
+loop margin 58.2 / 56.3 deg at tt / fast, settling residue 0.043 / 0.069 / 0.056 LSB, headroom 0.173 / 0.145 V
+at tt / fast, code error 0.58 LSB at worst, analog power 86.5 uW at tt, the model against the transistors 0 LSB
+at every corner, and both thresholds in all 60 trim runs. It lost operating points in these:
+
+| bench | corner | what failed |
+|---|---|---|
+| loop | slow | gmin and source stepping and the transient fallback, in the op of the two cores |
+| noise | tt, fast | transient fallback in the -20 C deck |
+| headroom | slow | transient fallback in the temperature sweep |
+| power-up | slow | transient fallback in the operating point it settles against |
+| testmode | fast | "timestep too small" in X205, a Q2 unit, 1.04 us into the forced-code steps transient |
+| trim | slow seeds 2 and 16, fast seed 18 | transient fallback (slow), "timestep too small" (fast), after both thresholds |
+
+The loop bench then ran at slow from the nodesets of a temperature sweep: 60.0 deg (`signoff sim
+signoff/tustempsar.toml loop --corner slow`). The start-up bench on the schematic gave 15.4 / 20.01 us at tt /
+slow, just over the limit at slow; why the schematic settles later than the extracted core has not been looked
+into.
 
 ## Next
-Move that room from the mirror units to the output cascodes (the cascode gate's diode PCB, or the outputs'
-cascode widths), then run the headroom bench at the sign-off corners and the crossings, and the trim bench with
-its 60 seeds, before the fix and the bench changes go in together.
+Find why the fix core's operating points are this fragile before the benches take more paths: the lost points
+sit at -20 C and at slow, with the ptat output at half its units, and a circuit with one well-defined operating
+point should not need them. Then the noise, headroom, power-up and testmode benches at the corners above, the
+trim bench with its 60 seeds, and the full sign-off run, before the fix goes in.

@@ -41,3 +41,11 @@ pole then takes back.
   at -20 C the failure turns on solver details alone: gmin steps by 2 or 5 instead of 3, or Sparse instead of
   KLU, each find the solution. The benches need an operating-point search that does not rest on one homotopy
   path before the core can change.
+- With PCB widened to 0.75u for the output cascodes' headroom and the benches' operating-point paths in place
+  (design-failure note on the start-up fix's operating points), the extracted core settled within 11.8 / 16.6 /
+  12.1 us at tt / slow / fast in a `signoff run signoff/tustempsar.toml` of that circuit, which did not land;
+  the schematic (`--schematic`) took 15.4 / 20.01 us at tt / slow. The 15 us we design to is missed at slow
+  because the larger CD1 slows the recovery. A bare schematic run at slow, the 1 us ramp alone, shows it: I_PTAT
+  overshoots to 3.4 uA 1 us after the ramp while d1, the node of CD1, is still at 0.2 V; nb is up by then, so
+  MKILL ends the kick, and the core climbs on its own loop from 0.65 uA (57 % below its final 1.54 uA) 5 to 7 us
+  after the ramp, with a time constant near 2.9 us. A kick that holds until d1 is charged would shorten that.
