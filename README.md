@@ -25,9 +25,11 @@ still settling, and I_B lies more than 0.5 LSB from its final value (power-up be
 ## Results
 
 The table's figures come from `signoff run signoff/tustempsar.toml` of commit a94e304 on this machine (8 cores),
-and the trim and spread rows from `signoff sim signoff/tustempsar.toml trim --corner slow,fast,tt --samples 20`
-on the same circuit with the trim deck of commit 5cfd0fe, which steps gmin by a factor of 3. The start-up rows
-come from the start-up bench of this commit, which settles each core against its own final value, on the same
+and the trim and spread rows from the two-pass trim deck on the same circuit: `signoff sim
+signoff/tustempsar.toml trim --corner tt,fast --samples 20` at commit 16663d8 and the 20 slow runs of `signoff
+sim signoff/tustempsar.toml trim --corner slow,fast,tt --samples 20 -j 6` at commit a0a393f (stopped after
+them), whose trim deck is the same. The start-up rows come from the start-up bench of commit 5cfd0fe, which
+settles each core against its own final value, on the same
 circuit (`signoff sim signoff/tustempsar.toml startup --corner tt` and `--corner slow,fast`), and the power-up wait from
 `signoff sim signoff/tustempsar.toml powerup --corner tt,slow,fast` on the circuit of commit 98dab2a. The circuit
 has not changed since a94e304. The core is the extracted netlist of its layout in every bench that holds it, the other
@@ -43,8 +45,8 @@ resolution rows come from the model with noise estimated from `.noise`. The corn
 | forced-code decision step at the ideal code -2 and +2 | at least 1 | 1 | 1 | 1 |
 | analog power during conversion, 27 C (uW) | at most 120 at tt | 80.7 | | |
 | trimmed error, 0/60 C trim, worst of 20 seeds (C) | at most 2.0 (stretch 1.2) | | 1.07 (worst) | |
-| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | 3.99 | 2.25 (worst) | 4.62 |
-| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | 253.5 | 248.7 | **256.7, missed** |
+| mean less 3 sigma of the -20 C code, 20 seeds | at least 0 (own row) | 3.93 | 2.21 (worst) | 4.57 |
+| mean plus 3 sigma of the 80 C code, 20 seeds | at most 255 (own row) | 253.6 | 248.7 | **256.7, missed** |
 | supply shift over 3.0 to 3.6 V, 27 C (C) | at most 0.5 | | | 0.0032 (worst) |
 | core start-up after 1 us and 100 us ramps, real loads, against its own final value (us) | at most 20; 15 (own row) | **32.5, missed** | **33.9, missed** (worst) | **31.6, missed** |
 | core's final I_PTAT against a force-started core (%) | at most 1 (own row) | 0.00004 | 0.00007 | 0.00003 |
@@ -100,7 +102,9 @@ each comparison of its threshold search as a transient of its own.
 The trim deck reads the DAC's weights in two DC sweeps, and its threshold search takes few and cheap
 comparisons (design-failure note on the trim bench's time). In `signoff sim signoff/tustempsar.toml trim --corner
 slow,fast,tt --samples 20 -j 8` at commit e017777, before the headroom changes, its 60 runs took 100 to 174 s
-each (mean 139 s, eight at a time on 8 cores). The agreement bench's model decides at the comparator threshold
+each (mean 139 s, eight at a time on 8 cores). With the two passes and a transient for each comparison, the 31
+slow and fast runs of the same command with -j 6 at commit a0a393f took 148 to 239 s each (mean 191 s), on a
+machine that other runs shared (load about 8). The agreement bench's model decides at the comparator threshold
 that the trim deck's search finds at the same corner. The model and the transistors give the same codes at slow
 and one code apart at 80 C at tt and fast, where the full scale that the convert deck reads in its transient is
 0.14 to 0.16 % below the DC sweep's that the model takes (0.3 LSB at code 228); the row's limit is 1 LSB.
