@@ -69,11 +69,12 @@ verdict is SIGNOFF OPEN:
 - The core's current settles 31.6 to 33.9 us after a 1 us ramp, against 20 us. The pole of pg2, the gate of 96
   mirror units, recovers from the kick's sixfold overshoot with a time constant near 5.4 us. A core at twice the
   collector current with half the output units, a longer kick, larger loop capacitors and a wider PCB settled
-  within 11.8 / 16.6 / 12.1 us at tt / slow / fast on its extracted layout and kept 0.145 V of headroom, but
-  ngspice lost its operating points in the noise, headroom, power-up, testmode and trim benches at some corners
-  even where they start from a path in temperature, so it is not in the circuit yet (a `signoff run
-  signoff/tustempsar.toml` of that circuit, which did not land; design-failure notes "bipolar_core: start-up
-  settles 31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses operating points at -20 C").
+  within 11.8 / 16.6 / 12.1 us at tt / slow / fast on its extracted layout and kept 0.145 V of headroom at tt
+  and fast, but ngspice lost its operating points in the noise, headroom, power-up, testmode and trim benches at
+  some corners, and the PCB widths that its headroom needs are where bare runs lose them, so it is not in the
+  circuit yet (a `signoff run signoff/tustempsar.toml` of that circuit, which did not land; design-failure
+  notes "bipolar_core: start-up settles 31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses
+  operating points at -20 C").
 - The loop margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast. Larger loop
   capacitors (CD1 34 um, CD3 20 um) gave 60.7 deg or more at every corner, but two trim seeds then stopped on
   "timestep too small" in the threshold search's transient, so they are not in the circuit (design-failure
@@ -88,8 +89,9 @@ behind it and the bias pins of both. The settling bench clocks phi at 5 MHz thro
 I_B where phi rises in the first cycle after each step (0x7F to 0x80, 0x80 to 0x40, 0x40 to 0x80, 0x80 to 0xC0)
 against the fifth cycle of the same code. The headroom bench reads the PSP model's Vds - Vdsat of the core's
 outputs, interface_mirrors, the DAC's cells and cascodes and the comparator's input cascodes from operating points
-with nominal devices, each the last point of a DC sweep of the temperature from 27 C. For it the comparator's lift resistor went from 580 to 890 kOhm, the DAC's reference
-cascodes from 2u x 2u to 8u x 1u, and one MSB unit now always feeds the DAC's dump (design review D6 to D8).
+with nominal devices, each the last point of a DC sweep of the temperature from 27 C. For it the comparator's
+lift resistor went from 580 to 890 kOhm, the DAC's reference cascodes from 2u x 2u to 8u x 1u, and one MSB unit
+now always feeds the DAC's dump (design review D6 to D8).
 
 No figure rests on ngspice's transient fallback. The benches fail a run whose operating point came from it
 (design-failure note "Signal path: operating points lost after the headroom changes"). The trim and loop
@@ -109,11 +111,10 @@ that the trim deck's search finds at the same corner. The model and the transist
 and one code apart at 80 C at tt and fast, where the full scale that the convert deck reads in its transient is
 0.14 to 0.16 % below the DC sweep's that the model takes (0.3 LSB at code 228); the row's limit is 1 LSB.
 
-A clean-clone run of .ci/run at commit 5cfd0fe (ci-clean, an empty HOME, 8 cores) ended green in 46 min:
-signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 29 rows passed in 2348 s, the
-other two the pending rows above, and all three planted faults caught in 351 s. That is further above the 30 min
-aimed at, because the clocked settling bench and the start-up bench with its real loads take longer than the
-benches they replace, and signoff/pending lists it.
+A clean-clone run of .ci/run at commit a13c033 (ci-clean, an empty HOME, 8 cores) ended green in 55 min and
+364 CPU-min: signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 31 rows passed
+in 2777 s, the other four the pending rows above, and all three planted faults caught in 462 s. That is above the
+30 min aimed at, and signoff/pending lists it.
 
 ## Use
 

@@ -108,12 +108,28 @@ at every corner, and both thresholds in all 60 trim runs. It lost operating poin
 | trim | slow seeds 2 and 16, fast seed 18 | transient fallback (slow), "timestep too small" (fast), after both thresholds |
 
 The loop bench then ran at slow from the nodesets of a temperature sweep: 60.0 deg (`signoff sim
-signoff/tustempsar.toml loop --corner slow`). The start-up bench on the schematic gave 15.4 / 20.01 us at tt /
+signoff/tustempsar.toml loop --corner slow` on the same circuit). The start-up bench on the schematic gave 15.4 / 20.01 us at tt /
 slow, just over the limit at slow; why the schematic settles later than the extracted core has not been looked
 into.
 
+## PCB and the operating points
+Bare ngspice runs of two decks of that sign-off run, with only PCB's width changed in the extracted netlist:
+the loop deck's operating point at slow (followers off) and the noise bench's -20 C deck at tt.
+
+| PCB width | loop deck, slow | noise deck, tt, -20 C |
+|---|---|---|
+| 0.5u | found by dynamic gmin steps | found by dynamic gmin steps |
+| 0.6u | not run | found by dynamic gmin steps |
+| 0.7u | found by dynamic gmin steps | lost: gmin and source steps and the transient fallback failed |
+| 0.75u | lost: as above, the fallback ending in NaN | lost, as in the sign-off run |
+
+The widths that the headroom needs, about 0.7u and up for 0.1 V at ss_passives_bcs, are where the points go. A
+wider PCB sets pcg higher, nearer avdd less PCB's threshold, and the output cascodes then leave less room to the
+mirror units along the solver's path from zero; that this is what the homotopy meets is a guess that no run has
+tested.
+
 ## Next
-Find why the fix core's operating points are this fragile before the benches take more paths: the lost points
-sit at -20 C and at slow, with the ptat output at half its units, and a circuit with one well-defined operating
-point should not need them. Then the noise, headroom, power-up and testmode benches at the corners above, the
-trim bench with its 60 seeds, and the full sign-off run, before the fix goes in.
+The headroom asks PCB for a width at which the operating points are lost, so the room for the ptat output's
+cascode must come from elsewhere: a wider cascode with a lower saturation voltage, or its own gate below pcg,
+with PCB back near 0.5u. Then the noise, headroom, power-up and testmode benches at the corners above, the trim
+bench with its 60 seeds and the full sign-off run, before the fix goes in.
