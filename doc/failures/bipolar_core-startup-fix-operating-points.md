@@ -130,6 +130,9 @@ tested.
 
 ## Next
 The headroom asks PCB for a width at which the operating points are lost, so the room for the ptat output's
-cascode must come from elsewhere: a wider cascode with a lower saturation voltage, or its own gate below pcg,
-with PCB back near 0.5u. Then the noise, headroom, power-up and testmode benches at the corners above, the trim
-bench with its 60 seeds and the full sign-off run, before the fix goes in.
+cascode must come from elsewhere. A wider cascode does not give it: with PCB at 0.5u and PCptat at 42 units the
+cascode sat at -0.066 V at ss_passives_bcs on the schematic (`signoff sim crossings/crossings.toml headroom
+--corner ss_passives_bcs --schematic`), while its mirror units kept 0.316 V. That leaves a gate of its own for
+the ptat output's cascode, above pcg, with PCB back near 0.5u for the other cascodes. Then the noise, headroom,
+power-up and testmode benches at the corners above, the trim bench with its 60 seeds and the full sign-off run,
+before the fix goes in.
