@@ -3,6 +3,8 @@ import re
 import subprocess
 import sys
 
+import two_pass
+
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")
 MARKER = "* FOLLOWERS OFF"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -85,17 +87,17 @@ def deck(template, text, header, netlist, nodesets=()):
     """The deck with the followers off and the nodesets before its .control line."""
     lines = template.splitlines()
     if nodesets:
-        at = [line.strip().lower() for line in lines].index(".control")
-        lines = lines[:at] + list(nodesets) + lines[at:]
+        try:
+            lines = two_pass.before_control(lines, nodesets)
+        except two_pass.PassError as error:
+            raise DeckError(f"the loop deck: {error}") from None
     return splice("\n".join(lines), MARKER, follower_alters(text), header, netlist)
 
 
 def path_nodesets(folder, template, text, header, netlist, temperature):
     """Node voltages at the deck's temperature from a sweep of the same circuit, followers off, from 27 C."""
-    import two_pass
-
-    title, circuit, _ = two_pass.split_deck(template)
     try:
+        title, circuit, _ = two_pass.split_deck(template)
         return two_pass.path_nodesets(folder, title, header, netlist, circuit, temperature,
                                       setup=follower_alters(text))
     except two_pass.PassError as error:

@@ -26,8 +26,9 @@ NODES = "nodes.txt"
 CORE = "v(xcore."
 
 FIGURE = re.compile(r"^\s*[a-z_][a-z0-9_]*\s*=\s*\S+\s*$")
+# What voids a run of ngspice, for this bench and the whole-circuit benches
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"interrupted due to error|no such vector|failed!|transient op", re.I | re.M)
+                      r"interrupted due to error|unable to open|failed!|no such vector|transient op", re.I | re.M)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 USAGE = "usage: two_pass.py DECK TEMPERATURE|corner [trim|operating-point] [--also TEMPERATURE ...]"
 
@@ -50,6 +51,15 @@ def split_deck(text):
     end = words.index(".endc")
     circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
     return lines[0], circuit, lines[start:end + 1]
+
+
+def before_control(lines, inserted):
+    """The deck's lines with the inserted lines before its .control line."""
+    words = [line.strip().lower() for line in lines]
+    if ".control" not in words:
+        raise PassError("the deck has no .control line")
+    at = words.index(".control")
+    return lines[:at] + list(inserted) + lines[at:]
 
 
 def without_header_params(circuit, header):

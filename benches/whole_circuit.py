@@ -11,13 +11,13 @@ import subprocess
 import sys
 
 import measure
+import two_pass
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TEMPERATURES = ("-20", "27", "80")
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"interrupted due to error|unable to open|failed!|no such vector|transient op", re.I | re.M)
+FAILURES = two_pass.FAILURES
 
 
 # DECKS
@@ -70,11 +70,10 @@ def write_deck(deck, params, path, extra=()):
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = link_cosim_binaries(project_lines(os.path.join(ROOT, deck)), os.path.dirname(os.path.abspath(path)))
     if extra:
-        words = [line.strip().lower() for line in lines]
-        if ".control" not in words:
-            raise measure.MeasureError(f"{deck} has no .control line for its nodesets")
-        at = words.index(".control")
-        lines = lines[:at] + list(extra) + lines[at:]
+        try:
+            lines = two_pass.before_control(lines, extra)
+        except two_pass.PassError as error:
+            raise measure.MeasureError(f"{deck}: {error}") from None
     text = [lines[0], f".include {header}", f".include {netlist}"]
     text += [f".param {name}={value}" for name, value in params.items()]
     text += lines[1:]
@@ -194,7 +193,6 @@ def convert(folder):
 # run side by side.
 
 def threshold_nodesets(folder):
-    import two_pass
 
     try:
         title, circuit, _ = two_pass.split_deck("\n".join(project_lines(os.path.join(ROOT, "benches/trim.sp"))))

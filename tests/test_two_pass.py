@@ -70,8 +70,9 @@ def test_a_usage_error_fails():
         two_pass.main(["two_pass.py", "benches/trim.sp", "-20", "noise"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed; .ci/run fails without it")
 def test_a_path_reaches_its_temperature_and_writes_every_node(tmp_path):
+    # ngspice is needed: without it this case fails, it is not skipped
+    assert shutil.which("ngspice"), "ngspice is not on the path"
     (tmp_path / "header.spice").write_text("* no models\n")
     title, circuit, _ = two_pass.split_deck(DECK)
     found = two_pass.prepare(title, str(tmp_path / "header.spice"), str(tmp_path / "header.spice"), circuit,
@@ -86,6 +87,14 @@ def test_a_path_reaches_its_temperature_and_writes_every_node(tmp_path):
     assert [line.split("=")[0] for line in kept] == [".nodeset v(xcore.inner)"]
     # rtop at 80 C is 1k * (1 + 0.53)
     assert float(kept[0].split("=")[1]) == pytest.approx(0.5 / 2.53, rel=1e-5)
+
+
+def test_lines_go_in_before_the_control_section():
+    lines = ["* title", "r1 a 0 1k", ".control", "op", ".endc"]
+    assert two_pass.before_control(lines, [".nodeset v(a)=1"]) == [
+        "* title", "r1 a 0 1k", ".nodeset v(a)=1", ".control", "op", ".endc"]
+    with pytest.raises(two_pass.PassError):
+        two_pass.before_control(["* title", "r1 a 0 1k"], [".nodeset v(a)=1"])
 
 
 def test_the_header_sets_the_deck_parameters_it_names(tmp_path):

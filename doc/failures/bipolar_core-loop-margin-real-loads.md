@@ -28,9 +28,12 @@ supply, which a 1 TOhm shunt on every node carried through. In the sign-off run 
 (fast seed 3 and slow seed 12) stopped on "timestep too small" in a Q2 unit during the threshold search's
 transient, where the same seeds had solved with the smaller capacitors. The capacitors are back at 28 and 14 um,
 and the 55 deg target stays open in signoff/pending until the search's transient carries every seed with them.
-The search now runs each comparison as a transient of its own; with these capacitors in the start-up fix's
-core, all 60 threshold searches of its sign-off run found both thresholds, at 58.2 / 60.0 / 56.3 deg of margin
-at tt / slow / fast (design-failure note on the start-up fix's operating points).
+The search now runs each comparison as a transient of its own. With these capacitors in the start-up fix's
+core (PCB 0.75u, extracted; commit 5478218, not on main), all 60 threshold searches of its `signoff run
+signoff/tustempsar.toml` found both thresholds, and the loop margin was 58.2 / 56.3 deg at tt / fast; that run
+lost the loop's operating point at slow, where `signoff sim signoff/tustempsar.toml loop --corner slow` on the
+same circuit, with the loop bench's temperature path, gave 60.0 deg (design-failure note on the start-up fix's
+operating points).
 
 A core with twice the collector current and 48 units on pg2 instead of 77 also met both targets (start-up 9.2 us
 at slow, margin at least 63.5 deg), but together with the headroom changes of the comparator and the DAC it lost

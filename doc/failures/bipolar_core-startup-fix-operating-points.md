@@ -67,13 +67,15 @@ itself in the state of those runs, and why the Q2 array stops converging there i
 - Each comparison of the threshold search is a transient of its own from the operating point, which has no
   resume, and the hot search loads the circuit again with the core's voltages at the end of a path to 80 C,
   because one slow seed of the fix core lost its 80 C points from the -20 C nodesets. On the circuit
-  (`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0`) the thresholds moved from -0.123 / -0.031
-  to -0.130 / -0.100 LSB at -20 / 80 C, inside the search's 1/8 LSB, the trimmed error stayed 0.106 C, and the
-  bench took 141 s instead of 170 s.
+  (`signoff sim signoff/tustempsar.toml trim --corner tt --samples 0`, extracted core, with the trim deck of
+  commit a0a393f against that of b9b779c) the thresholds moved from -0.123 / -0.031 to -0.130 / -0.100 LSB at
+  -20 / 80 C, inside the search's 1/8 LSB, the trimmed error stayed 0.106 C, and the bench took 141 s instead
+  of 170 s.
 - The headroom deck reads each operating point at the end of a DC sweep of the temperature from 27 C, half a
   step past its end, because ngspice's rounding dropped the last point of a sweep that ends on it (27 to -20 C
-  stopped at -17.65 C). On the circuit it gave 0.178492 V on the core's least device at tt, -20 C against
-  0.178498 V from `op`. Gmin steps by a factor of 3, as in the trim deck.
+  stopped at -17.65 C). On the circuit, in bare ngspice reruns of the deck of a tt headroom run (extracted
+  core), the sweep gave 0.178492 V on the core's least device at -20 C against 0.178498 V from `op` in its
+  place. Gmin steps by a factor of 3, as in the trim deck.
 - The loop bench and the agreement bench's threshold search start from the nodesets of such a sweep of their
   own circuits.
 
@@ -108,9 +110,9 @@ at every corner, and both thresholds in all 60 trim runs. It lost operating poin
 | trim | slow seeds 2 and 16, fast seed 18 | transient fallback (slow), "timestep too small" (fast), after both thresholds |
 
 The loop bench then ran at slow from the nodesets of a temperature sweep: 60.0 deg (`signoff sim
-signoff/tustempsar.toml loop --corner slow` on the same circuit). The start-up bench on the schematic gave 15.4 / 20.01 us at tt /
-slow, just over the limit at slow; why the schematic settles later than the extracted core has not been looked
-into.
+signoff/tustempsar.toml loop --corner slow` on the same circuit). The start-up bench on the schematic gave
+15.4 / 20.01 us at tt / slow, just over the limit at slow; why the schematic settles later than the extracted
+core has not been looked into.
 
 ## PCB and the operating points
 Bare ngspice runs of two decks of that sign-off run, with only PCB's width changed in the extracted netlist:
@@ -132,7 +134,8 @@ tested.
 The headroom asks PCB for a width at which the operating points are lost, so the room for the ptat output's
 cascode must come from elsewhere. A wider cascode does not give it: with PCB at 0.5u and PCptat at 42 units the
 cascode sat at -0.066 V at ss_passives_bcs on the schematic (`signoff sim crossings/crossings.toml headroom
---corner ss_passives_bcs --schematic`), while its mirror units kept 0.316 V. That leaves a gate of its own for
-the ptat output's cascode, above pcg, with PCB back near 0.5u for the other cascodes. Then the noise, headroom,
-power-up and testmode benches at the corners above, the trim bench with its 60 seeds and the full sign-off run,
-before the fix goes in.
+--corner ss_passives_bcs --schematic`), while its mirror units kept 0.316 V, and the headroom bench on that
+schematic lost its operating point at slow (transient fallback), so PCB 0.5u alone does not make the points
+safe either. That leaves a gate of its own for the ptat output's cascode, above pcg, with PCB back near 0.5u for
+the other cascodes, as a step to try rather than a cure. Then the noise, headroom, power-up and testmode benches at
+the corners above, the trim bench with its 60 seeds and the full sign-off run, before the fix goes in.
