@@ -3,6 +3,7 @@ import os
 import re
 import sys
 
+import two_pass
 from loop import run_deck, splice, subcircuit_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,8 +15,9 @@ TEMPERATURES = (-20, 80)
 BLOCKS = ("core", "mirrors", "dac", "comparator")
 INSTANCES = {"core": ("xcore", "bipolar_core"), "mirrors": ("xmirrors", "interface_mirrors"),
              "dac": ("xdac", "current_dac"), "comparator": ("xcomparator", "current_comparator")}
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"interrupted due to error|no such vector|not found|failed!|transient op", re.I | re.M)
+# two_pass's pattern, and "not found" for a device of the set that the deck cannot reach
+FAILURES = (two_pass.FAILURES, re.compile(r"not found", re.I))
+CODE_LOOP = "foreach code 0 255"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -209,6 +211,22 @@ def report(margins, devices):
 
 # COMMAND LINE
 
+def code_deck(template, code, header, netlist, folder):
+    """The template for one code, with the node voltages at 27 C from a path in temperature at that code as
+    .nodeset: each sweep of the deck starts at 27 C, and the gmin and source steps lose that point at code 0xFF
+    at slow with the start-up fix's core (design-failure note on the start-up fix's operating points)."""
+    lines = template.splitlines()
+    if [line.strip() for line in lines].count(CODE_LOOP) != 1:
+        raise HeadroomError(f"the headroom deck has no single line {CODE_LOOP!r}")
+    lines = [f"foreach code {code}" if line.strip() == CODE_LOOP else line for line in lines]
+    try:
+        title, circuit, _ = two_pass.split_deck(template)
+        found = two_pass.path_nodesets(folder, title, header, netlist, circuit, 27.0, setup=two_pass.code_setup(code))
+        return "\n".join(two_pass.before_control(lines, found)) + "\n"
+    except two_pass.PassError as error:
+        raise HeadroomError(f"code {code}: {error}") from None
+
+
 def run(folder, header, netlist_path, groups=GROUPS):
     with open(TEMPLATE) as handle:
         template = handle.read()
@@ -220,12 +238,19 @@ def run(folder, header, netlist_path, groups=GROUPS):
             with open(SCHEMATIC.format(cell=entry["cell"])) as handle:
                 schematics[entry["cell"]] = handle.read()
     devices = find_devices(netlist, schematics, groups)
-    result = run_deck(folder, deck(template, devices, header, netlist_path))
-    failure = FAILURES.search(result.stdout + result.stderr)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise HeadroomError(f"ngspice failed ({reason}); see {folder}/run.log")
-    return report(read_margins(result.stdout, devices), devices)
+    output = []
+    for code in CODES:
+        place = os.path.join(folder, f"code_{code}")
+        os.makedirs(place, exist_ok=True)
+        text = code_deck(template, code, header, netlist_path, place)
+        result = run_deck(place, deck(text, devices, header, netlist_path))
+        failure = next((found for pattern in FAILURES for found in [pattern.search(result.stdout + result.stderr)]
+                        if found), None)
+        if result.returncode != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+            raise HeadroomError(f"ngspice failed at code {code} ({reason}); see {place}/run.log")
+        output.append(result.stdout)
+    return report(read_margins("\n".join(output), devices), devices)
 
 
 def main():

@@ -50,7 +50,8 @@ set num_threads=1
 
 * The extracted core's HBTs come without the schematic's selft=0; it is set here as in the whole-circuit decks.
 * Each operating point is the last point of a DC sweep of the temperature in 20 steps from 27 C, so that it
-* follows the circuit's own path from the point that the gmin steps find at room temperature; the margins are
+* follows the circuit's own path from the point found at room temperature, from the nodesets of a path of the
+* bench's own (benches/headroom.py runs the deck once for each code with them); the margins are
 * read from the devices' state at that last point. The sweep's end lies half a step beyond the temperature, as
 * ngspice's rounding drops a last point that lands on the end (27 to -20 C stopped at -17.65 C). Gmin steps by a
 * factor of 3, as in the trim deck.

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import characterise  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import two_pass  # noqa: E402
 import whole_circuit  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -207,23 +208,33 @@ def comparator_devices(text):
 
 # DECKS
 
-def write_deck(deck, params, path, inserts=()):
+def write_deck(deck, params, path, inserts=(), temperature=None):
+    """The deck with the kit's header, the netlist and params after its title line; with a temperature, the
+    node voltages at the end of a path to it (benches/two_pass.py) go in as .nodeset before its .control line."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = whole_circuit.project_lines(os.path.join(ROOT, deck))
     for marker, extra in inserts:
         if marker not in lines:
             raise NoiseError(f"{deck} has no line {marker!r}")
         at = lines.index(marker) + 1
         lines = lines[:at] + extra + lines[at:]
-    text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    text += [f".param {name}={value}" for name, value in params.items()]
+    body = [f".param {name}={value}" for name, value in params.items()] + lines[1:]
+    if temperature is not None:
+        folder = os.path.splitext(path)[0] + "_path"
+        try:
+            title, circuit, _ = two_pass.split_deck("\n".join([lines[0]] + body))
+            found = two_pass.path_nodesets(folder, title, header, netlist, circuit, temperature)
+            body = two_pass.before_control(body, found)
+        except two_pass.PassError as error:
+            raise NoiseError(f"{os.path.basename(path)}: {error}") from None
     with open(path, "w") as out:
-        out.write("\n".join(text + lines[1:]) + "\n")
+        out.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
 
 
-def run_deck(name, deck, params, folder, inserts=()):
+def run_deck(name, deck, params, folder, inserts=(), temperature=None):
     """Run one deck and return its stdout; an ngspice error, or KLU in place of Sparse, stops the bench."""
     path = os.path.join(folder, name + ".sp")
-    write_deck(deck, params, path, inserts)
+    write_deck(deck, params, path, inserts, temperature)
     text, failure = whole_circuit.run_ngspice(name, path, folder, (whole_circuit.FAILURES, KLU))
     if failure:
         raise NoiseError(f"{name}: {failure}")
@@ -293,7 +304,9 @@ def decision_noise(folder, rows, label, temperature, reset, latch):
                ("* RESET SWITCH",
                 ["let reset_switch = sqrt(" + " + ".join(f"onoise_{name}^2" for name in reset) + ")"]))
     params = {"temperature": temperature, **{f"bit{bit}": (code >> bit) & 1 for bit in range(8)}}
-    text = run_deck(f"noise_{label}", "benches/noise.sp", params, folder, inserts)
+    # The operating points start from the end of a path in temperature, because the gmin and source steps lose
+    # some of them at -20 C (design-failure note on the start-up fix's operating points).
+    text = run_deck(f"noise_{label}", "benches/noise.sp", params, folder, inserts, temperature)
     values = measure.read_raw(text.splitlines(), "noise")
     gm, gds, gmb, degeneration = (measure.need(values, "op", f"latch_{value}")
                                   for value in ("gm", "gds", "gmb", "degeneration"))

@@ -99,28 +99,39 @@ xshift0 avdd dvdd vss trial_0 d0 db0 level_shifter
 .control
 set num_threads=1
 
-* The extracted core's HBTs come without the schematic's selft=0; it is set here as in the other decks.
-alterparam npn13g2 selft=0
-reset
+* The extracted core's HBTs come without the schematic's selft=0; it is set here as in the other decks, after
+* each circuit that the deck sources.
 
 * OPERATING POINTS WITH THE RAILS IN RANGE
 * One LSB is 1/255 of the span of I_B between codes 0x00 and 0xFF; 0xE8 is the point the transient is read against.
+* Each operating point starts from the node voltages at the end of a path in temperature at its code, which
+* benches/two_pass.py writes into circuit_code_N.cir, because the gmin and source steps lose some of these
+* points (design-failure note on the start-up fix's operating points). ngspice lowercases the paths it sources.
+source circuit_code_0.cir
+alterparam npn13g2 selft=0
+reset
 foreach bit 7 6 5 4 3 2 1 0
   alter vtrial$bit dc=0
 end
 op
+source circuit_code_255.cir
+alterparam npn13g2 selft=0
+reset
 foreach bit 7 6 5 4 3 2 1 0
   alter vtrial$bit dc=$&logic_v
 end
 op
-foreach bit 4 2 1 0
-  alter vtrial$bit dc=0
-end
+source circuit_code_232.cir
+alterparam npn13g2 selft=0
+reset
 op
 let lsb = (op2.xcomparator:b#branch - op1.xcomparator:b#branch)/255
 
 * POWER-UP FROM ZERO
-* No operating point: every node starts at zero, as on the chip.
+* The deck's own circuit again, which has no nodesets: with uic every node starts at zero, as on the chip.
+source circuit_plain.cir
+alterparam npn13g2 selft=0
+reset
 tran 100n 300u uic
 let error_lsb = abs(xcomparator:b#branch - op3.xcomparator:b#branch)/op3.lsb
 let final_lsb = error_lsb[length(error_lsb)-1]

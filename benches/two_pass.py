@@ -30,7 +30,8 @@ FIGURE = re.compile(r"^\s*[a-z_][a-z0-9_]*\s*=\s*\S+\s*$")
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|unable to open|failed!|no such vector|transient op", re.I | re.M)
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
-USAGE = "usage: two_pass.py DECK TEMPERATURE|corner [trim|operating-point] [--also TEMPERATURE ...]"
+USAGE = ("usage: two_pass.py DECK TEMPERATURE|corner [trim|operating-point] [--also TEMPERATURE ...] "
+         "[--codes CODE ...]")
 
 
 class PassError(Exception):
@@ -155,27 +156,42 @@ def path_nodesets(folder, title, header, netlist, circuit, temperature, prefix=N
     raise PassError(f"no path to {temperature:g} C; " + "; ".join(reasons))
 
 
-def prepare(title, header, netlist, circuit, temperature, folder, also=()):
+def code_setup(code):
+    """Control lines that set the code on the deck's sources vtrial7 to vtrial0 from its logic_v."""
+    return [f"alter vtrial{bit} dc=" + ("$&logic_v" if code >> bit & 1 else "0") for bit in range(7, -1, -1)]
+
+
+def prepare(title, header, netlist, circuit, temperature, folder, also=(), codes=()):
     """Nodeset lines of the deck's temperature; for each of also, writes circuit_T.cir in folder, the circuit
-    with the core's voltages at T, for the deck to source."""
-    found = path_nodesets(folder, title, header, netlist, circuit, temperature)
+    with the core's voltages at T, for the deck to source. With codes, the deck gets no nodesets and
+    circuit_code_N.cir holds every node's voltage at the deck's temperature and code N instead, and
+    circuit_plain.cir the circuit without nodesets."""
+    found = [] if codes else path_nodesets(folder, title, header, netlist, circuit, temperature)
     for other in also:
         core = path_nodesets(folder, title, header, netlist, circuit, other, CORE)
         with open(os.path.join(folder, f"circuit_{other:g}.cir"), "w") as handle:
             handle.write(with_includes(title, header, netlist, circuit + core))
+    for code in codes:
+        nodes = path_nodesets(os.path.join(folder, f"code_{code}"), title, header, netlist, circuit, temperature,
+                              setup=code_setup(code))
+        with open(os.path.join(folder, f"circuit_code_{code}.cir"), "w") as handle:
+            handle.write(with_includes(title, header, netlist, circuit + nodes))
+    if codes:
+        with open(os.path.join(folder, "circuit_plain.cir"), "w") as handle:
+            handle.write(with_includes(title, header, netlist, circuit))
     return found
 
 
 # PASS 2
 
-def run(deck_path, temperature, post=None, also=()):
+def run(deck_path, temperature, post=None, also=(), codes=()):
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(os.path.join(ROOT, deck_path)) as handle:
         title, circuit, control = split_deck(handle.read())
     circuit = without_header_params(circuit, header)
-    found = prepare(title, header, netlist, circuit, temperature, folder, also)
+    found = prepare(title, header, netlist, circuit, temperature, folder, also, codes)
 
     # stdout and stderr go to files of their own as the run goes, because a note on stderr can break into
     # an echoed line
@@ -210,21 +226,33 @@ def temperature_of(word):
     return float(word)
 
 
-def main(argv):
-    words = argv[1:]
-    also = []
-    if "--also" in words:
-        at = words.index("--also")
-        also = [float(word) for word in words[at + 1:]]
-        words = words[:at]
-        if not also:
+def options(words):
+    """The positional words and the numbers after --also and after --codes."""
+    positional, found, current = [], {"--also": [], "--codes": []}, None
+    for word in words:
+        if word in found:
+            if found[word]:
+                raise PassError(USAGE)
+            current = word
+            found[word].append(None)
+        elif current is None:
+            positional.append(word)
+        else:
+            found[current].append(float(word) if current == "--also" else int(word, 0))
+    for option, values in found.items():
+        if values == [None]:
             raise PassError(USAGE)
+    return positional, found["--also"][1:], found["--codes"][1:]
+
+
+def main(argv):
+    words, also, codes = options(argv[1:])
     if len(words) not in (2, 3):
         raise PassError(USAGE)
     post = words[2] if len(words) == 3 else None
     if post not in (None, "trim", "operating-point"):
         raise PassError(USAGE)
-    print("\n".join(run(words[0], temperature_of(words[1]), post, also)))
+    print("\n".join(run(words[0], temperature_of(words[1]), post, also, codes)))
 
 
 if __name__ == "__main__":

@@ -180,6 +180,8 @@ def stand_in(tmp_path, monkeypatch, stdout, stderr=""):
         with open(os.path.join(ROOT, "cells", cell + ".spice")) as handle:
             text += handle.read()
     netlist.write_text(text)
+    # the path in temperature has a case of its own in test_two_pass; here it stands in with one node
+    monkeypatch.setattr(headroom.two_pass, "path_nodesets", lambda *args, **kwargs: [".nodeset v(xcore.pg2)=2"])
     groups = [group for group in headroom.GROUPS if group["block"] == "comparator"]
     groups += [group for group in headroom.GROUPS if group["label"] == "dacref unit"]
     return str(netlist), groups
@@ -192,7 +194,10 @@ def test_run_reads_the_stored_log(tmp_path, monkeypatch):
     assert lines[0] == "margin_v = 0.181432"
     assert "margin_comparator_v = 0.220303" in lines
     assert "least of comparator: xcomparator.xcas_a (input cascode a) at code 0xFF and 80 C, 0.2203 V" in lines
-    assert "@n.xcomparator.xcas_b.nsg13_hv_pmos[vsat]" in (tmp_path / "run.sp").read_text()
+    for code in headroom.CODES:
+        deck = (tmp_path / f"code_{code}" / "run.sp").read_text()
+        assert "@n.xcomparator.xcas_b.nsg13_hv_pmos[vsat]" in deck
+        assert f"foreach code {code}\n" in deck and ".nodeset v(xcore.pg2)=2\n.control" in deck
 
 
 def test_run_fails_on_a_device_ngspice_does_not_know(tmp_path, monkeypatch):
@@ -208,3 +213,11 @@ def test_run_fails_on_an_operating_point_that_fell_back_to_a_transient(tmp_path,
         netlist, groups = stand_in(tmp_path, monkeypatch, "Transient op started\n" + handle.read())
     with pytest.raises(headroom.HeadroomError, match="ngspice failed"):
         headroom.run(str(tmp_path), "header.spice", netlist, groups)
+
+
+def test_a_deck_without_its_code_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(headroom.two_pass, "path_nodesets", lambda *args, **kwargs: [".nodeset v(xcore.pg2)=2"])
+    with open(headroom.TEMPLATE) as handle:
+        template = handle.read().replace(headroom.CODE_LOOP, "foreach code 0")
+    with pytest.raises(headroom.HeadroomError, match="no single line"):
+        headroom.code_deck(template, 255, "header.spice", "cells.spice", str(tmp_path))

@@ -199,6 +199,8 @@ def fake_ngspice(tmp_path, monkeypatch, log, files, errors=""):
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    # the path in temperature has a case of its own in test_two_pass; here it stands in with one node
+    monkeypatch.setattr(noise.two_pass, "path_nodesets", lambda *args, **kwargs: [".nodeset v(xcore.pg2)=2"])
 
 
 def rppd_spectrum(current):
@@ -287,6 +289,8 @@ def test_decision_noise_of_known_numbers(tmp_path, monkeypatch):
     assert figures["white_lsb_room"] == pytest.approx(math.sqrt(white + ktc * ktc) / lsb, rel=0.01)
     assert figures["slow_lsb_room"] == pytest.approx(math.sqrt(2e-24 * noise.SPLIT_HZ) / lsb, rel=0.01)
     assert (tmp_path / "spectrum_room.txt").exists() and (tmp_path / "admittance_room.txt").exists()
+    deck = (tmp_path / "noise_room.sp").read_text().splitlines()
+    assert deck.index(".nodeset v(xcore.pg2)=2") == deck.index(".control") - 1
 
 
 def test_an_admittance_that_disagrees_with_the_operating_point_fails(tmp_path, monkeypatch):

@@ -103,3 +103,36 @@ def test_the_header_sets_the_deck_parameters_it_names(tmp_path):
     circuit = [".param trim_first=0 trim_second=60", ".param search_ohm=1e15", "r1 a 0 1k"]
     assert two_pass.without_header_params(circuit, str(header)) == [
         ".param trim_second=60", ".param search_ohm=1e15", "r1 a 0 1k"]
+
+
+def test_the_command_line_gives_temperatures_and_codes():
+    assert two_pass.options(["trim.sp", "-20", "trim", "--also", "80"]) == (["trim.sp", "-20", "trim"], [80.0], [])
+    assert two_pass.options(["powerup.sp", "corner", "operating-point", "--codes", "0", "255", "0xE8"]) == (
+        ["powerup.sp", "corner", "operating-point"], [], [0, 255, 232])
+    for words in (["trim.sp", "-20", "--codes"], ["trim.sp", "-20", "--codes", "1", "--codes", "2"]):
+        with pytest.raises(two_pass.PassError):
+            two_pass.options(words)
+
+
+def test_a_code_sets_each_trial_source():
+    assert two_pass.code_setup(0xE8) == [
+        "alter vtrial7 dc=$&logic_v", "alter vtrial6 dc=$&logic_v", "alter vtrial5 dc=$&logic_v",
+        "alter vtrial4 dc=0", "alter vtrial3 dc=$&logic_v", "alter vtrial2 dc=0", "alter vtrial1 dc=0",
+        "alter vtrial0 dc=0"]
+
+
+def test_codes_write_a_circuit_each_and_leave_the_deck_without_nodesets(tmp_path, monkeypatch):
+    calls = []
+
+    def stand_in(folder, title, header, netlist, circuit, temperature, prefix=None, setup=()):
+        calls.append((os.path.relpath(folder, tmp_path), temperature, list(setup)))
+        return [f".nodeset v(xcore.pg2)={len(calls)}"]
+
+    monkeypatch.setattr(two_pass, "path_nodesets", stand_in)
+    found = two_pass.prepare("* deck", "header.spice", "cells.spice", ["r1 a 0 1k"], -20.0, str(tmp_path),
+                             codes=(0, 255))
+    assert found == []
+    assert calls == [("code_0", -20.0, two_pass.code_setup(0)), ("code_255", -20.0, two_pass.code_setup(255))]
+    assert ".nodeset v(xcore.pg2)=2" in (tmp_path / "circuit_code_255.cir").read_text()
+    plain = (tmp_path / "circuit_plain.cir").read_text()
+    assert "r1 a 0 1k" in plain and ".nodeset" not in plain
