@@ -94,12 +94,15 @@ lift resistor went from 580 to 890 kOhm, the DAC's reference cascodes from 2u x 
 now always feeds the DAC's dump (design review D6 to D8).
 
 No figure rests on ngspice's transient fallback. The benches fail a run whose operating point came from it
-(design-failure note "Signal path: operating points lost after the headroom changes"). The trim and loop
-benches run in two passes (benches/two_pass.py): a DC sweep of the temperature in 20 steps from 27 C to the
-deck's temperature writes the circuit's node voltages, and the deck then starts from them as nodesets, because
-gmin stepping from zero lost the -20 C point of some mismatch seeds of the start-up fix where the sweep reached
-it (design-failure note "bipolar_core: the start-up fix loses operating points at -20 C"). The trim deck runs
-each comparison of its threshold search as a transient of its own.
+(design-failure note "Signal path: operating points lost after the headroom changes"). The trim, loop, noise,
+headroom and power-up benches run in two passes (benches/two_pass.py): a DC sweep of the temperature in 20
+steps from 27 C (or from 50, 0 or 80 C where the gmin steps lose that start) to the deck's temperature writes
+the circuit's node voltages, and the deck then starts from them as nodesets, because gmin stepping from zero
+lost points of the start-up fix where the sweep reached them (design-failure note "bipolar_core: the start-up
+fix loses operating points at -20 C"). The headroom bench takes such a path to 27 C for each of its two codes
+and runs its deck once for each. The power-up deck sources a circuit with the nodesets of its own code for each
+of its three operating points, and its own circuit, without nodesets, for the `uic` transient from zero. The
+trim deck runs each comparison of its threshold search as a transient of its own.
 
 The trim deck reads the DAC's weights in two DC sweeps, and its threshold search takes few and cheap
 comparisons (design-failure note on the trim bench's time). In `signoff sim signoff/tustempsar.toml trim --corner

@@ -78,6 +78,14 @@ itself in the state of those runs, and why the Q2 array stops converging there i
   place. Gmin steps by a factor of 3, as in the trim deck.
 - The loop bench and the agreement bench's threshold search start from the nodesets of such a sweep of their
   own circuits.
+- The noise bench's three `.noise` decks start from the nodesets of a path of their own circuits. The headroom
+  bench takes a path to 27 C for each of its codes, starting again from 50, 0 or 80 C where the first start
+  fails, and runs its deck once for each code with those nodesets. The power-up deck's three operating points
+  each source a circuit with the nodesets of a path at their own code, and the `uic` transient sources the
+  deck's circuit without nodesets, since `uic` starts from them. On the circuit (extracted core, commit
+  f031430): headroom 0.178492 V at tt, as before; power-up wait 151.963 us at tt against the datasheet's
+  152.0 us (commit 98dab2a, plain operating points); noise at tt white 1.568 / 1.802 LSB (least / greatest), slow 0.084 LSB, resolution
+  0.127 K (`signoff sim signoff/tustempsar.toml headroom`, `powerup` and `noise --corner tt`).
 
 ## The fix core again, with PCB widened
 The fix left the ptat output's cascode 0.084 V above saturation at slow (code 0xFF, 80 C) and -0.048 V at the
