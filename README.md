@@ -70,11 +70,11 @@ verdict is SIGNOFF OPEN:
   mirror units, recovers from the kick's sixfold overshoot with a time constant near 5.4 us. A core at twice the
   collector current with half the output units, a longer kick, larger loop capacitors and a wider PCB settled
   within 11.8 / 16.6 / 12.1 us at tt / slow / fast on its extracted layout and kept 0.145 V of headroom at tt
-  and fast, but ngspice lost its operating points in the noise, headroom, power-up, testmode and trim benches at
-  some corners, and the PCB widths that its headroom needs are where bare runs lose them, so it is not in the
-  circuit yet (a `signoff run signoff/tustempsar.toml` of that circuit, which did not land; design-failure
-  notes "bipolar_core: start-up settles 31 to 34 us after the ramp" and "bipolar_core: the start-up fix loses
-  operating points at -20 C").
+  and fast (a `signoff run signoff/tustempsar.toml` of that circuit, which did not land). The benches now reach
+  its operating points along paths in temperature, but its transients stop on "timestep too small" in some
+  benches (testmode at fast; convert at slow once the comparator's latch had wire estimates), so it is not in
+  the circuit yet (design-failure notes "bipolar_core: start-up settles 31 to 34 us after the ramp" and
+  "bipolar_core: the start-up fix loses operating points at -20 C").
 - The loop margin meets the specification's 45 deg but not the 55 deg we design to at tt and fast. Larger loop
   capacitors (CD1 34 um, CD3 20 um) gave 60.7 deg or more at every corner, but two trim seeds then stopped on
   "timestep too small" in the threshold search's transient, so they are not in the circuit (design-failure
@@ -114,9 +114,9 @@ that the trim deck's search finds at the same corner. The model and the transist
 and one code apart at 80 C at tt and fast, where the full scale that the convert deck reads in its transient is
 0.14 to 0.16 % below the DC sweep's that the model takes (0.3 LSB at code 228); the row's limit is 1 LSB.
 
-A clean-clone run of .ci/run at commit a13c033 (ci-clean, an empty HOME, 8 cores) ended green in 55 min and
-364 CPU-min: signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 31 rows passed
-in 2777 s, the other four the pending rows above, and all three planted faults caught in 462 s. That is above the
+A clean-clone run of .ci/run at commit d381c21 (ci-clean, an empty HOME, 8 cores) ended green in 57 min and
+382 CPU-min: signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 31 rows passed
+in 2890 s, the other four the pending rows above, and all three planted faults caught in 442 s. That is above the
 30 min aimed at, and signoff/pending lists it.
 
 ## Use

@@ -84,8 +84,9 @@ itself in the state of those runs, and why the Q2 array stops converging there i
   each source a circuit with the nodesets of a path at their own code, and the `uic` transient sources the
   deck's circuit without nodesets, since `uic` starts from them. On the circuit (extracted core, commit
   f031430): headroom 0.178492 V at tt, as before; power-up wait 151.963 us at tt against the datasheet's
-  152.0 us (commit 98dab2a, plain operating points); noise at tt white 1.568 / 1.802 LSB (least / greatest), slow 0.084 LSB, resolution
-  0.127 K (`signoff sim signoff/tustempsar.toml headroom`, `powerup` and `noise --corner tt`).
+  152.0 us (commit 98dab2a, plain operating points); noise at tt white 1.568 / 1.802 LSB (least /
+  greatest), slow 0.084 LSB, resolution 0.127 K (`signoff sim signoff/tustempsar.toml headroom`, `powerup`
+  and `noise --corner tt`).
 
 ## The fix core again, with PCB widened
 The fix left the ptat output's cascode 0.084 V above saturation at slow (code 0xFF, 80 C) and -0.048 V at the
@@ -138,12 +139,46 @@ wider PCB sets pcg higher, nearer avdd less PCB's threshold, and the output casc
 mirror units along the solver's path from zero; that this is what the homotopy meets is a guess that no run has
 tested.
 
+## The fix core on the benches' paths
+With the noise, headroom and power-up benches on paths of their own (commit f031430), the fix core with PCB
+0.75u found the points that it had lost there (extracted core, `signoff sim signoff/tustempsar.toml` on that
+circuit): noise at tt and fast, white 1.537 to 1.884 LSB, slow 0.080 LSB, resolution 0.122 / 0.126 K; headroom
+0.160 V at slow; power-up wait 187.2 us at slow (173.4 us on the circuit in the datasheet's run).
+
+What is left are stops of transients on "timestep too small", each naming a Q2 unit. `signoff sim ... testmode
+--corner fast` stopped at 1.04321 us. Bare reruns of that run's steps deck, 16 runs that differ only in the
+transient's step (4.86 to 5.16 ns, which ngspice's step ceiling follows):
+
+| netlist in the steps deck | runs that stopped |
+|---|---|
+| fix core | 2 of 16, at 1.0432 and 1.0435 us (Q2 units X205 and X315) |
+| core before the fix (extracted, commit 8e70677) | 0 of 16 |
+| fix core, CD1 and CD3 back at 28 and 14 um | 1 of 16, at 1.0435 us |
+| core before the fix, CD1 and CD3 at 34 and 20 um | 0 of 16 |
+| fix core, 5 fF on the comparator's pab and pbb | 0 of 16 |
+| fix core, 5 fF on the comparator's q and qb | 0 of 16 |
+| fix core, 2 fF on pab, pbb, q and qb | 0 of 16 |
+
+Saved to the stop, the nodes that moved most over its last five steps were the comparator's SR latch and the
+p-latch's buffers (q from 3.10 to 2.13 V, pab from 1.64 to 2.03 V, with pa at 1.60 V as the p-latch resolved);
+the core's nodes moved by microvolts. Single reruns with 2 fF on rst, late or rstb, or 2 fF more on the decision
+load, ran through as well, so one run says nothing about a cause. A `signoff run signoff/tustempsar.toml` of the
+fix core with 2 fF wire estimates on pab, pbb, q and qb, stopped after its first benches, then showed: convert
+at slow, 80 C stopped at 3.055 us on "timestep too small" (a Q2 unit named), and trim slow seed 2 fell back to
+the transient operating point at the first point of its code 0xFF sweep, which starts at -20 C from the nodesets
+of the deck's code-0 path; the deck's code-0 operating point and sweep from the same nodesets solved (bare
+reruns, 2.6 and 13.5 s). The wire estimates are not in the circuit.
+
+Bare reruns of that convert run's 80 C deck at slow, 16 runs with the step from 4.76 to 5.24 ns but not the
+5 ns of the run itself, all ran through (0 of 16). The stops are rare events that a change anywhere in the
+circuit or the step moves from one deck to another; the testmode deck's 2 of 16 against 0 of 16 says little more
+than that, and the runs above do not show whether the fix core makes them more likely.
+
 ## Next
-The headroom asks PCB for a width at which the operating points are lost, so the room for the ptat output's
-cascode must come from elsewhere. A wider cascode does not give it: with PCB at 0.5u and PCptat at 42 units the
-cascode sat at -0.066 V at ss_passives_bcs on the schematic (`signoff sim crossings/crossings.toml headroom
---corner ss_passives_bcs --schematic`), while its mirror units kept 0.316 V, and the headroom bench on that
-schematic lost its operating point at slow (transient fallback), so PCB 0.5u alone does not make the points
-safe either. That leaves a gate of its own for the ptat output's cascode, above pcg, with PCB back near 0.5u for
-the other cascodes, as a step to try rather than a cure. Then the noise, headroom, power-up and testmode benches at
-the corners above, the trim bench with its 60 seeds and the full sign-off run, before the fix goes in.
+With every bench's operating points on paths, PCB can stay at 0.75u for the headroom, and a gate of its own for
+the ptat output's cascode is not needed for the points. The fix waits on the transient stops. Their cause is
+open; two leads that no run has tested: the stops sit where the comparator's p-latch resolves slowly, and the
+kit's npn13G2 wraps each HBT with its substrate node s1 not joined to the bn terminal, so every Q1, Q2 and Q3
+unit has a floating substrate node held only by its junctions and the 1 TOhm shunt. The trim deck's code 0xFF
+sweep then needs nodesets of its own code, as the headroom and power-up benches have. After that, the full
+sign-off run, before the fix goes in.
