@@ -221,7 +221,8 @@ def code_deck(template, code, header, netlist, folder):
     lines = [f"foreach code {code}" if line.strip() == CODE_LOOP else line for line in lines]
     try:
         title, circuit, _ = two_pass.split_deck(template)
-        found = two_pass.path_nodesets(folder, title, header, netlist, circuit, 27.0, setup=two_pass.code_setup(code))
+        found = two_pass.path_nodesets(folder, title, header, netlist, circuit, 27.0,
+                                       setup=two_pass.code_setup(code))
         return "\n".join(two_pass.before_control(lines, found)) + "\n"
     except two_pass.PassError as error:
         raise HeadroomError(f"code {code}: {error}") from None

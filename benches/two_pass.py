@@ -239,9 +239,8 @@ def options(words):
             positional.append(word)
         else:
             found[current].append(float(word) if current == "--also" else int(word, 0))
-    for option, values in found.items():
-        if values == [None]:
-            raise PassError(USAGE)
+    if [None] in found.values():
+        raise PassError(USAGE)
     return positional, found["--also"][1:], found["--codes"][1:]
 
 
