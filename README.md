@@ -114,10 +114,12 @@ that the trim deck's search finds at the same corner. The model and the transist
 and one code apart at 80 C at tt and fast, where the full scale that the convert deck reads in its transient is
 0.14 to 0.16 % below the DC sweep's that the model takes (0.3 LSB at code 228); the row's limit is 1 LSB.
 
-A clean-clone run of .ci/run at commit d381c21 (ci-clean, an empty HOME, 8 cores) ended green in 57 min and
-382 CPU-min: signoff/core.toml SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 31 rows passed
-in 2890 s, the other four the pending rows above, and all three planted faults caught in 442 s. That is above the
-30 min aimed at, and signoff/pending lists it.
+A clean-clone run of .ci/run at commit 04d8937 (ci-clean, an empty HOME, 8 cores, with bare ngspice runs of
+one or two threads sharing the machine for part of it) ended green in 72 min and 437 CPU-min: signoff/core.toml
+SIGNOFF PASS, and signoff/tustempsar.toml SIGNOFF OPEN with 27 of 31 rows passed in 3615 s, the other four the
+pending rows above, and all three planted faults caught in 588 s. At d381c21, before the noise and power-up
+benches took their paths in temperature, the same run took 57 min and 382 CPU-min. That is above the 30 min
+aimed at, and signoff/pending lists it.
 
 ## Use
 

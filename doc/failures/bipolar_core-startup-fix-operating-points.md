@@ -165,9 +165,14 @@ the core's nodes moved by microvolts. Single reruns with 2 fF on rst, late or rs
 load, ran through as well, so one run says nothing about a cause. A `signoff run signoff/tustempsar.toml` of the
 fix core with 2 fF wire estimates on pab, pbb, q and qb, stopped after its first benches, then showed: convert
 at slow, 80 C stopped at 3.055 us on "timestep too small" (a Q2 unit named), and trim slow seed 2 fell back to
-the transient operating point at the first point of its code 0xFF sweep, which starts at -20 C from the nodesets
-of the deck's code-0 path; the deck's code-0 operating point and sweep from the same nodesets solved (bare
-reruns, 2.6 and 13.5 s). The wire estimates are not in the circuit.
+the transient operating point in its hot threshold search, whose comparisons start from the circuit sourced
+with the core's nodesets at the end of a path to 80 C. In a bare rerun of that deck (stdout unbuffered, so that
+ngspice's notes fall in order), six comparisons at 80 C fell back, one fallback stopped on a singular matrix at
+the internal node of interface_mirrors' rref (an rppd, the kit's r3_cmc model), and one transient stopped on
+"timestep too small" at its first time point; the DC sweeps and the -20 C search solved. The power-up run at
+slow that lost its point had printed r3_cmc's warning that V(i1,c) exceeded vmax on the comparator's rsb and
+rdio_a. The same rerun with the kit's HBT wrapper copied and its substrate node tied to bn (a test, not the
+kit) fell back five times instead of six. The wire estimates are not in the circuit.
 
 Bare reruns of that convert run's 80 C deck at slow, 16 runs with the step from 4.76 to 5.24 ns but not the
 5 ns of the run itself, all ran through (0 of 16). The stops are rare events that a change anywhere in the
@@ -176,9 +181,9 @@ than that, and the runs above do not show whether the fix core makes them more l
 
 ## Next
 With every bench's operating points on paths, PCB can stay at 0.75u for the headroom, and a gate of its own for
-the ptat output's cascode is not needed for the points. The fix waits on the transient stops. Their cause is
-open; two leads that no run has tested: the stops sit where the comparator's p-latch resolves slowly, and the
-kit's npn13G2 wraps each HBT with its substrate node s1 not joined to the bn terminal, so every Q1, Q2 and Q3
-unit has a floating substrate node held only by its junctions and the 1 TOhm shunt. The trim deck's code 0xFF
-sweep then needs nodesets of its own code, as the headroom and power-up benches have. After that, the full
-sign-off run, before the fix goes in.
+the ptat output's cascode is not needed for the points. The fix waits on the transient stops and on the trim
+deck's hot search. Their cause is open. Leads: the stops sit where the comparator's p-latch resolves slowly; the
+hot search's comparisons start from the core's nodesets alone, while the DAC and the comparator start from zero;
+and the rppd resistors' internal nodes, where a fallback met a singular matrix and r3_cmc warned of voltages past
+its vmax. The kit's HBT wrapper leaves each unit's substrate node s1 unjoined to bn, but tying it did not save
+the hot search's points. After that, the full sign-off run, before the fix goes in.
